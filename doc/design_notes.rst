@@ -1,0 +1,126 @@
+.. ---------------------------------------------------------------- design_notes.rst
+.. Tusca design failures and their fixes
+
+====================
+Tusca design notes
+====================
+
+1. Design failures
+==================
+
+Each failure met while the first transistor-level channel was brought up is listed with its cause and
+fix. Figures are from schematic simulations at the corner named.
+
+1.1 Gain stage output of the wrong sign
+---------------------------------------
+
+The first gain stage placed each sampling capacitor on the input of its own side, which gave
+-G times the wanted output. The inputs are now cross-connected to the virtual-ground nodes
+(in_p drives the node that sets out_n), which gives the contract's sign.
+
+1.2 Reset pulled the common-mode reference
+------------------------------------------
+
+While reset pinned the amplifier outputs, the OTA's leftover current flowed into the 444 kOhm
+common-mode divider and moved the CMFB reference by up to 90 mV. A second divider, ten times stiffer,
+is now connected at both ends only while reset is asserted. With one end left connected the reference
+sat at 0.84 V after reset, so both ends are switched.
+
+1.3 Common mode took 20 cycles to settle
+----------------------------------------
+
+With equal sense and refresh capacitors the switched-capacitor CMFB removed only a third of the
+common-mode error each cycle. The refresh capacitor is now twice the sense capacitor.
+
+1.4 Converter mirror at 1/9.4 instead of 1/8
+--------------------------------------------
+
+The loop device sat at a drain voltage near 1 V and its output copy near 0.2 V. The loop devices now
+carry cascodes on the same gate line as the output cascodes.
+
+1.5 Reference stuck at zero at the slow corner
+----------------------------------------------
+
+The start-up leg turned the pass device on, but the PMOS cascode line has a zero-current state of its
+own. The leg now pulls the cascode line down as well as the pass gate.
+
+1.6 No operating point from 0 V at the slow corner
+--------------------------------------------------
+
+An nfet_01v8 of W = 0.42 um and L = 20 um returns NaN at zero bias at ss and -40 C. The device is
+W = 0.5 um, and the schematic says why.
+
+1.7 Converter distortion at the fast corner
+-------------------------------------------
+
+THD was -57.7 dB at ff and 85 C because the follower entered triode: its drain sits one Vgs of the loop
+device above ground, only about 0.1 V below its source. The loop devices and their output copies are
+nfet_01v8_lvt.
+
+1.8 Converter flicker noise
+---------------------------
+
+The converter's output noise was 8e-11 A/sqrt(Hz) at 1 Hz. The mirror, sink and loop devices were
+enlarged at the same W/L, which gave 3.4 times less noise and also improved THD at the fast corner.
+
+1.9 Right-half-plane pole in the reference loop gain
+----------------------------------------------------
+
+Breaking the reference loop at the pass gate put the Miller capacitor inside the break. The loop is
+broken at the error amplifier's input gate instead.
+
+1.10 Comparator kickback on vref
+--------------------------------
+
+An input pair of W/L = 2/0.5 kicked vref by 10 to 14 mV through its 1 kOhm source, which flipped 1 mV
+decisions. Minimum-size inputs bring this to about 1 mV. Their larger offset only moves the integrator's
+level, which the loop absorbs.
+
+1.11 Comparator repeated its last decision
+------------------------------------------
+
+A NAND latch loaded the two StrongARM nodes by an amount that depended on the stored bit. Identical
+buffer inverters now drive a NOR latch.
+
+1.12 Race between reset_int and the rz skip
+-------------------------------------------
+
+With flip-flops on one clock, skew raced the run flag into the armed flag. The masters are clocked on
+phi1 and the slaves on phi2, so the non-overlap gap separates them. The run flag's storage node was also
+loaded by the next master, and is now read through its own inverter with long hold inverters.
+
+1.13 Uneven delayed copies
+--------------------------
+
+The delayed phases rose in 41 ns and fell in 76 ns because the regular PMOS of the sense inverter pulled
+the trip point down. An lvt PMOS of L = 4 um in the sense inverter balances them and limits its crowbar
+current.
+
+1.14 clock_gen leakage at the fast corner
+-----------------------------------------
+
+clock_gen drew 985 nA at ff and 85 C, most of it leakage of pfet_01v8 at L = 0.15 um (4 to 52 nA a
+device when off). Every clock_gen PMOS and the comparator's output PMOS are L = 0.25 um, which brings
+the fast corner to 420 nA.
+
+1.15 Channel runs were too slow for CI
+--------------------------------------
+
+One counted channel run of 73 cycles took about 4.6 s a cycle, two thirds of it in clock_gen, whose
+RC delay lines force short steps. The calibration runs and the offset deck drive the front end and the
+DAC from bench phases with the same windows (benches/phases.spice), which is three times faster and
+moves the measured charges by under 0.1%. The counted channel run keeps the transistor clock_gen.
+
+1.16 Loop-gain arithmetic
+-------------------------
+
+The first double-injection formula for the loop gain used another sign convention for the current
+ratio, and its test only checked the formula against itself. The test now builds both ratios from a
+driver of known gain and impedance, and the formula is Middlebrook's (Tv Ti - 1)/(Tv + Ti + 2).
+
+1.17 Loop benches sharing a node
+--------------------------------
+
+The first loop deck fed every core copy's inputs through one pair of 1 kOhm resistors, so the 1 A
+current injection of one copy reached the others and the converter's margin read 27 degrees. Every copy
+now has its own source resistors and its own vref resistor.

@@ -1,0 +1,173 @@
+.. ---------------------------------------------------------------- design_review.rst
+.. Tusca design review table
+
+==================
+Tusca design review
+==================
+
+1. Scope
+========
+
+The plan of the channel was reviewed before design by readers who had only the specification and the
+plan. They worked concrete cases through it at the worst corner and reported faults that they could show.
+Each fault is listed below with its failing case, its severity, the fix that the design carries, and the
+test or run that covers it. A second reading of the plan later added the cases of section 3. A case whose
+test does not exist yet says so.
+
+2. First review
+===============
+
+The table below lists the faults of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A search that keeps a bit only above 128 ones truncates, so +400 fF ends one code short (+12 fF at
+       cap high). A saturated first step biases the next count, and 256 ones wrap an 8-bit counter.
+     - serious
+     - A bit is kept at 126 or more ones of 256, which rounds to the nearest code. The integrator is reset at
+       each step and the counter has 9 bits.
+     - Offset bench (the search keeps a bit at a density of 126/256 or more). Logic bench: not built yet,
+       listed in signoff/pending.
+   * - 2
+     - The density budget summed to 0.045 with no line for the model, and a count of 9 of 64 at -200 fF
+       already fails.
+     - serious
+     - The integrator reset is released at the first counted cycle, and the model's offset and gain have their
+       own lines. The total is 0.039.
+     - Rows density_typical and density (channel bench). Row model_agreement: not built yet.
+   * - 3
+     - A regular pfet_01v8 input needs 1.19 V of Vsg at ss -40 C, which leaves 20 mV for the converter's
+       current source at 1.62 V.
+     - serious
+     - Converter inputs and every PMOS in a signal path or cascode stack are pfet_01v8_lvt.
+     - Row converter_thd at every corner (converter bench).
+   * - 4
+     - Two separate 200 kOhm resistors halve the converter's transconductance and give a density of 0.70 at
+       +200 fF.
+     - serious
+     - One R_conv of 200 kOhm between the two follower sources, output (I_p - I_n)/8.
+     - Converter bench prints gm_ua_per_v (1.25 planned). Row density_typical.
+   * - 5
+     - A search that changes the code through alterparam and reset may redraw the mismatch at every trial.
+     - serious
+     - The offset deck drives the code from DC sources changed with alter and never resets. It measures the
+       untrimmed offset before and after the search and stops with an error if they differ by more than
+       0.5 fF.
+     - Offset bench, every sample (repeat_ff).
+   * - 6
+     - A one-sided trim array made the input common-mode step depend on the code, worth 14 fF of offset at
+       typical and 50 fF at slow.
+     - serious
+     - Every trim step is a pair of 5 fF cells driven in opposite senses on the two inputs, and each input
+       carries 4.0 pF of compensation driven against com.
+     - Channel bench at cimb = +400 fF. The offset bench prints the front-end gain relative to ideal at
+       the code it reaches (front_end_gain), codes near 24 and 104. Not closed: 0.963 at code 24 against
+       0.929 at code 104 (typical, no mismatch), listed in signoff/pending.
+   * - 7
+     - The reference loop has a zero-current state, so the channel may never start.
+     - serious
+     - A start-up leg in current_dac injects current until the reference passes about 20%.
+     - Row startup, from 0 V with no .ic or .nodeset, at every corner.
+   * - 8
+     - A gain code computed at the corner's own temperature skips the drift that the specification holds it
+       across.
+     - serious
+     - The channel bench computes the gain code at 27 C and 1.8 V on the corner's process, res and cap.
+     - Channel bench prints the gain code and the conditions of its calibration.
+   * - 9
+     - A 12 pF integrator swings 0.4 V and leaves 0.23 V for the converter's output cascode at fast-hot.
+     - minor
+     - C_int = 15 pF.
+     - Crossing run fast-hot at 1.62 V: not run yet.
+   * - 10
+     - The converter integrated through the non-overlap gap while the DAC lost it, so the window ratio moved
+       with gate delay.
+     - minor
+     - conv and rz are now one window (section 3, case 1), so their ratio is exactly one.
+     - Rows density at slow and fast.
+   * - 11
+     - Gain follows the clock's duty cycle as D/(1 - D).
+     - minor
+     - Removed by case 1 of section 3.
+     - Datasheet states the remaining sensitivity: not written yet.
+   * - 12
+     - Autozero leaves the charge amplifier's offset at unity gain.
+     - minor
+     - The gain stage samples the charge amplifier in both phases, which removes its offset; the trim removes
+       the rest.
+     - Row offset_untrimmed reports it.
+   * - 13
+     - Switched-capacitor common-mode feedback starts discharged and needs about 21 cycles.
+     - minor
+     - It is precharged while reset is asserted.
+     - Channel bench: reset covers two cycles and the integrator is released after eight.
+   * - 14
+     - The 0.03 of model_agreement is under two counts of 64.
+     - minor
+     - The model and the transistors are to count from the same integrator reset.
+     - Row model_agreement: not built yet.
+   * - 15
+     - The offset rows were planned at every corner.
+     - minor
+     - None needed: rows with samples run at the typical corner only.
+     - CPU plan.
+   * - 16
+     - Cf in MIM moves the gain by +13% and -10.7% across the corners.
+     - minor
+     - The nominal gain is centred between codes 3 and 4.
+     - Channel bench prints the gain code at each corner.
+   * - 17
+     - A gain stage with regular PMOS inputs at 0.6 V leaves 0.09 V on its tail.
+     - minor
+     - Gain stage inputs are lvt.
+     - Row gain_stage_stability.
+
+3. Second review
+================
+
+The cases below came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With conv in phi1 and rz in phi2 the gain goes as D/(1 - D). A 51% clock adds 0.016 of density error
+       at 200 fF, past the budget, and every bench hides it with an exact 50% clock.
+     - serious
+     - conv and rz are one window inside phi1, so the converter and the DAC integrate for the same time. The
+       DAC applies the decision latched at the start of the previous phi2, and the first DAC pulse after an
+       integrator reset is skipped.
+     - Channel bench. A duty-cycle run at 45% and 55% is not built yet (listed in signoff/pending).
+   * - 2
+     - The start-up row passes when the reference never starts, because leakage-level currents are settled
+       too.
+     - serious
+     - The startup bench also prints the final reference current against vref/R_dac, and repeats the start
+       with a 1 ms supply ramp.
+     - Startup bench.
+   * - 3
+     - Converter distortion is judged on the schematic although the specification asks for the extracted
+       layout.
+     - serious
+     - The drawn core gets a configuration of kind analog with row converter_thd on its extracted netlist.
+     - Not built yet (listed in signoff/pending).
+   * - 4
+     - The trim search can start before the bias is up, and has no way to reset the integrator.
+     - serious
+     - The channel has an input clear that resets the integrator and leaves the amplifiers running. trim_sar
+       is to hold it for at least 32 cycles after reset before its first count.
+     - trim_sar and its logic bench are not built yet (listed in signoff/pending).

@@ -1,0 +1,2 @@
+# ---------------------------------------------------------------- __init__.py
+# Tusca measurement and trim arithmetic

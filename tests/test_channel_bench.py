@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------- test_channel_bench.py
+# Error paths and arithmetic of the channel bench
+
+import pytest
+
+from benches import channel
+
+
+def signoff_environment(monkeypatch, tmp_path, corner="typical"):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp -40\n.param vdd=1.62\n.param vref=0.9\n")
+    values = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": "cells.spice",
+              "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40", "SIGNOFF_VREF": "0.9",
+              "SIGNOFF_CIN": "-200f"}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+
+
+def test_environment_reads_the_corner(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "slow")
+    env = channel.environment()
+    assert env["cin"] == pytest.approx(-200e-15)
+    assert env["vdd"] == pytest.approx(1.62)
+
+
+def test_unknown_corner_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path, "nokit_corner")
+    with pytest.raises(channel.BenchError, match="unknown corner"):
+        channel.environment()
+
+
+def test_missing_variable_fails(monkeypatch, tmp_path):
+    signoff_environment(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(channel.BenchError, match="SIGNOFF_HEADER"):
+        channel.environment()
+
+
+def test_spice_numbers():
+    assert channel.spice_number("200f") == pytest.approx(200e-15)
+    assert channel.spice_number("-0.5p") == pytest.approx(-0.5e-12)
+    assert channel.spice_number("0") == 0.0
+    with pytest.raises(channel.BenchError):
+        channel.spice_number("200ff")
+
+
+def test_calibration_header_moves_to_27_c_and_1v8():
+    header = channel.calibration_header(".temp -40\n.param vdd=1.62\n.param vref=0.9\n")
+    assert ".temp 27" in header and ".param vdd=1.8" in header and ".param vref=0.9" in header
+    with pytest.raises(channel.BenchError):
+        channel.calibration_header(".param vref=0.9\n")
+
+
+def calibration_output(values):
+    first, second = channel.CALIBRATION_CYCLES - 2, channel.CALIBRATION_CYCLES - 1
+    lines = []
+    for index, (pull, push) in enumerate(values):
+        charges = {first: pull, second: push} if first % 2 else {first: push, second: pull}
+        lines += [f"charge {index} {first} {charges[first]}", f"charge {index} {second} {charges[second]}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_calibration_densities_from_charges():
+    # the pull window carries the input less one unit, the push window the input plus one
+    output = calibration_output([(-3e-12, 1e-12), (-1e-12, 3e-12)])
+    assert channel.calibration_densities(output, 2) == pytest.approx([0.25, 0.75])
+
+
+def test_missing_calibration_charge_fails():
+    output = calibration_output([(-3e-12, 1e-12)])
+    with pytest.raises(channel.BenchError, match="measured no charge"):
+        channel.calibration_densities(output, 2)
+
+
+def test_garbled_calibration_charge_fails():
+    output = calibration_output([(-3e-12, 1e-12)]).replace("1e-12", "1e-1x2")
+    with pytest.raises(channel.BenchError):
+        channel.calibration_densities(output, 1)

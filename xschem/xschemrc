@@ -1,0 +1,7 @@
+# ---------------------------------------------------------------- xschemrc
+# Tusca cells on the sky130A kit symbols
+
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set top_is_subckt 1
+set undo_type memory
