@@ -45,7 +45,33 @@ Every figure below comes from one `signoff run signoff/tusca.toml` (the run of `
 schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, so no figure
 is from an extracted layout, and the model does not exist yet.
 
-RESULTS_TABLE
+The table below gives the worst figure over the corners that each row runs at (typical: tt, 1.8 V, 27 C;
+slow: ss, 1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). All are from the
+schematic, in the run of `signoff run signoff/tusca.toml` made on 2026-12-21 with this tree.
+
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| density_typical, density error after trim | at most 0.04 | 0.0156 | | | met |
+| density, density error after trim | at most 0.04 | 0.0156 | 0.025 | 0.697 | unmet at fast, pending |
+| converter_thd | at most -60 dB | -72.9 dB | -67.0 dB | -65.4 dB | met |
+| converter_thd_stretch | at most -66 dB | -72.9 dB | -67.0 dB | -65.4 dB | missed at fast (stretch) |
+| offset_residual, 10 mismatch samples at +/-400 fF | at most 10 fF | 5.4 fF | | | met |
+| offset_untrimmed, reported | | -424.6 to 418.9 fF | | | reported |
+| noise, estimate from .noise | at most 0.12 fF rms | 0.100 fF | 0.092 fF | 0.109 fF | met |
+| supply_current | at most 34 uA | 24.0 uA | | | met |
+| charge_amp_stability | at least 60 deg | 90.8 deg | 91.2 deg | 90.6 deg | met |
+| gain_stage_stability | at least 60 deg | 88.2 deg | 88.1 deg | 88.1 deg | met |
+| common_mode_stability | at least 45 deg | 79.0 deg | 79.6 deg | 78.2 deg | met |
+| converter_stability | at least 45 deg | 76.5 deg | 76.0 deg | 76.3 deg | met |
+| reference_stability | at least 45 deg | 68.7 deg | 70.0 deg | 67.7 deg | met |
+| startup | at most 200 us | 10.7 us | 10.9 us | 10.7 us | met |
+| sndr, sndr_stretch, model_agreement | | | | | model not built, pending |
+| logic_bench, logic_reset, flow rows | | | | | trim_sar not built, pending |
+
+The channel bench found offset code 104 and gain code 6 at typical, 97 and 7 at slow, and 113 and 3 at
+fast, from transistor-level runs of the front end and core with the integrator held at vref. The gain
+code at typical sits above the planned 3 to 4 and the slow corner uses the end code, so the nominal gain
+is to be re-centred.
 
 Rows that are not met stand in signoff/pending with their best figure and reason. That list also names
 the parts of the specification that are not built yet: the model, trim_sar and its flow, the drawn core
