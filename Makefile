@@ -29,8 +29,8 @@ check: netlists
 	python3 -m pytest -q tests
 	@echo "---------------------------------------------------------------- signoff/pending"
 	@cat signoff/pending
-	@echo "---------------------------------------------------------------- bench times"
 	@start=$$(date +%s); signoff run signoff/tusca.toml; status=$$?; \
+	  echo "---------------------------------------------------------------- bench times"; \
 	  echo "signoff run took $$(( $$(date +%s) - start )) s"; \
 	  python3 benches/times.py build/signoff/tusca; exit $$status
 

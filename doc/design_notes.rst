@@ -124,3 +124,26 @@ driver of known gain and impedance, and the formula is Middlebrook's (Tv Ti - 1)
 The first loop deck fed every core copy's inputs through one pair of 1 kOhm resistors, so the 1 A
 current injection of one copy reached the others and the converter's margin read 27 degrees. Every copy
 now has its own source resistors and its own vref resistor.
+
+2. Verification choices
+=======================
+
+2.1 Loop and noise benches are commands
+---------------------------------------
+
+Every feedback loop of the channel closes inside a cell, so a plain deck cannot break it. The stability
+and noise benches are command benches that read the cells' own netlists, as signoff supplies them,
+and write opened copies for the run: a series source at the named gate (and a current source at the same
+node where both sides have comparable impedance), or 1e12 H DC paths for an amplifier held in one phase.
+A device or node that is not where the bench expects it stops the bench with an error, so a redesign
+cannot move a break point silently. The loop gain is Middlebrook's combination of the voltage and current
+return ratios, and the phase margin is read at the first unity crossing.
+
+2.2 Noise estimate
+------------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so row noise is an
+estimate from .noise. The amplifiers' output noise over 1 Hz to 100 MHz is taken as sampled twice a
+cycle (correlated double sampling) and folded into the first Nyquist band, of which the 100 Hz signal
+band keeps 1/256. The converter's and DAC's output current noise over 1 to 100 Hz flows only in the
+window, as the signal does, and is referred through full scale (0.25 uA is 250 fF).
