@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.netlist import NetlistError, opened  # noqa: E402
-from benches.stability import (PHI1, PHI1_RESET, PHI2, PHI2_RESET, charge_amp_context,  # noqa: E402
+from benches.stability import (AMPLIFIER_DIODE, PHI1, PHI1_RESET, PHI2, PHI2_RESET, charge_amp_context,  # noqa: E402
                                dc_paths, gain_stage_context)
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
 from model import noise  # noqa: E402
@@ -33,8 +33,8 @@ def deck(header, netlist, copies_path):
         "rcv_inn in_n_s cv_inn 1k",
         "xcv cv_inp cv_inn cv_vref cv_int cv_bit cv_conv cv_conv_n cv_rz cv_rz_n lo hi cv_ca cv_gs vdd 0 core",
         "vcv_int cv_int 0 {vref}",
-        "rcv_ca cv_ca vdd 600k",
-        "rcv_gs cv_gs vdd 600k",
+        f"xcv_load_ca cv_ca cv_ca vdd vdd {AMPLIFIER_DIODE}",
+        f"xcv_load_gs cv_gs cv_gs vdd vdd {AMPLIFIER_DIODE}",
         "vcv_conv cv_conv 0 {vdd}",
         "vcv_conv_n cv_conv_n 0 0",
         "vcv_rz cv_rz 0 0",

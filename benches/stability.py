@@ -24,6 +24,9 @@ PHI1_RESET = "hi lo lo hi hi lo lo hi hi"
 PHI2_RESET = "lo hi hi lo lo hi hi lo hi"
 TRIM_104 = "lo lo lo hi lo hi hi"
 
+# bias load of a core copy: the input diode of each amplifier
+AMPLIFIER_DIODE = "sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+
 
 # ---------------------------------------------------------------- opened cells
 
@@ -74,6 +77,10 @@ def core_copies(text):
 # ---------------------------------------------------------------- deck
 
 def charge_amp_context(name, cell, phases):
+    """An amplifier held in its charge-transfer phase, with its sensor, trim and gain stage load.
+
+    An ideal 1 uA sink stands in for current_dac's cascoded bias sink, so each copy is biased alone.
+    """
     return [
         f"r{name}_vref vref_s {name}_vref 1k",
         f"x{name} {name}_sp {name}_sn {name}_com {name}_op {name}_on {name}_vref {name}_ib {phases} vdd 0 {cell}",
@@ -105,8 +112,8 @@ def core_context(name, cell):
         f"r{name}_inn in_n_s {name}_inn 1k",
         f"x{name} {name}_inp {name}_inn {name}_vref {name}_int lo hi lo lo hi lo hi {name}_ca {name}_gs vdd 0 {cell}",
         f"v{name}_int {name}_int 0 {{vref}}",
-        f"r{name}_ca {name}_ca vdd 600k",
-        f"r{name}_gs {name}_gs vdd 600k",
+        f"x{name}_load_ca {name}_ca {name}_ca vdd vdd {AMPLIFIER_DIODE}",
+        f"x{name}_load_gs {name}_gs {name}_gs vdd vdd {AMPLIFIER_DIODE}",
     ]
 
 

@@ -125,6 +125,21 @@ The first loop deck fed every core copy's inputs through one pair of 1 kOhm resi
 current injection of one copy reached the others and the converter's margin read 27 degrees. Every copy
 now has its own source resistors and its own vref resistor.
 
+1.18 Untrimmed offset read past full scale
+------------------------------------------
+
+The first offset deck took the input slope at code 64, where +/-400 fF of imbalance drives the front end
+to 1.6 times full scale. The compressed slope read the untrimmed offset as 554 fF for a 400 fF
+imbalance and scaled the residual the same way. The slope is now taken at the code the search reaches,
+and the untrimmed offset is the applied trim in nominal 10 fF steps plus the signed residual.
+
+1.19 Search state lost between transients
+-----------------------------------------
+
+ngspice keeps a vector in the plot that made it, so the first offset deck lost its base values and
+running code at the next transient and stopped with errors. Scalars that live across trials are now
+ngspice variables (set), and each trial's charges are measured in its own plot.
+
 2. Verification choices
 =======================
 
