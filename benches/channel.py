@@ -65,12 +65,12 @@ def calibration_header(header):
 
 # ---------------------------------------------------------------- decks
 
-def sources(vdd, vref, code, gain, cin):
+def sources(vdd, vref, code, gain, cin, duty=0.5):
     lines = [
         f"vdd  vdd 0 {vdd}",
         f"vrs  vref_s 0 {vref}",
         "rrs  vref_s vref 100",
-        f"vclk clk_s 0 pulse(0 {vdd} {PERIOD / 2:.9g} 5n 5n {PERIOD / 2 - 5e-9:.9g} {PERIOD:.9g})",
+        f"vclk clk_s 0 pulse(0 {vdd} {PERIOD / 2:.9g} 5n 5n {duty * PERIOD - 5e-9:.9g} {PERIOD:.9g})",
         "rclk clk_s clk 1k",
         f"c1   com sense_p {4e-12 + (cin + CIMB) / 2:.6g}",
         f"c2   com sense_n {4e-12 - (cin + CIMB) / 2:.6g}",
@@ -143,13 +143,13 @@ def calibration_densities(output, count):
     return densities
 
 
-def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform):
+def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform, duty=0.5):
     total = SETTLING_CYCLES + COUNTED_CYCLES
     stop = (total + 1) * PERIOD
     clear_release = (SETTLING_CYCLES - 1) * PERIOD + 0.75 * PERIOD
     lines = [f"* channel at cin {cin:.4g} F, code {code}, gain code {gain}", header,
              f".include {netlist}", f".include {ROOT}/spice/channel.spice"]
-    lines += sources(vdd, vref, code, gain, cin)
+    lines += sources(vdd, vref, code, gain, cin, duty)
     lines += [
         f"vreset reset_s 0 pwl(0 {vdd} {1.75 * PERIOD:.9g} {vdd} {1.75 * PERIOD + 5e-9:.9g} 0)",
         "rreset reset_s reset 1k",
@@ -159,9 +159,9 @@ def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform):
         "+ code0 code1 code2 code3 code4 code5 code6 gain0 gain1 gain2 bit channel",
         "cbit bit 0 20f",
         ".control",
-        "save v(bit) i(vdd)",
+        "save v(bit) i(vdd) v(xdut.int)",
         f"tran 20n {stop:.9g} 0 500n",
-        f"wrdata {waveform} v(bit) i(vdd)",
+        f"wrdata {waveform} v(bit) i(vdd) v(xdut.int)",
         ".endc",
         ".end",
     ]
@@ -174,41 +174,69 @@ def main():
     env = environment()
     workdir = env["dir"]
     vdd, vref, cin = env["vdd"], env["vref"], env["cin"]
+    duty, fixed = options()
 
-    # gain code at 27 C and 1.8 V on the corner's process
-    deck = calibration_deck(calibration_header(env["header"]), env["netlist"], 1.8, vref,
-                            104, GAIN_CODE_USED, CALIBRATION_INPUTS)
-    low, high = calibration_densities(run_ngspice(deck, "gain_calibration", workdir), 2)
-    gain = trim.gain_code(low, high, *CALIBRATION_INPUTS, GAIN_CODE_USED)
-    print(f"calibration at 27 C and 1.8 V, gain code {GAIN_CODE_USED}: densities {low:.4f} and {high:.4f} "
-          f"at cin -200 fF and +200 fF")
-
-    # offset code at the corner, two codes and a line
-    densities = []
-    for code in OFFSET_CODES:
-        deck = calibration_deck(env["header"], env["netlist"], vdd, vref, code, gain, (0.0,))
-        densities += calibration_densities(run_ngspice(deck, f"offset_calibration_{code}", workdir), 1)
-    code = trim.offset_code(OFFSET_CODES[0], densities[0], OFFSET_CODES[1], densities[1])
-    print(f"calibration at the corner, gain code {gain}: densities {densities[0]:.4f} and {densities[1]:.4f} "
-          f"at codes {OFFSET_CODES[0]} and {OFFSET_CODES[1]}, cin 0")
-    print("codes from transistor-level block runs (front end and core, integrator held at vref)")
+    if fixed:
+        code, gain = fixed
+        print(f"codes given, no calibration: offset code {code}, gain code {gain}")
+    else:
+        code, gain = calibrated_codes(env)
     print(f"offset_code = {code}")
     print(f"gain_code = {gain}")
 
     # counted run
     waveform = workdir / "channel.txt"
-    deck = channel_deck(env["header"], env["netlist"], vdd, vref, code, gain, cin, waveform.name)
+    deck = channel_deck(env["header"], env["netlist"], vdd, vref, code, gain, cin, waveform.name, duty)
     run_ngspice(deck, "channel", workdir)
-    time, (bit, current) = measure.read_wrdata(waveform, 2)
+    time, (bit, current, integrator) = measure.read_wrdata(waveform, 3)
     first = (SETTLING_CYCLES + 1.75) * PERIOD
     bits = measure.sample_bits(time, bit, first, PERIOD, COUNTED_CYCLES, vdd)
     value = measure.density(bits)
     start = (SETTLING_CYCLES + 1) * PERIOD
-    supply = -measure.average(time, current, start, start + COUNTED_CYCLES * PERIOD)
+    stop = start + COUNTED_CYCLES * PERIOD
+    supply = -measure.average(time, current, start, stop)
+    if duty != 0.5:
+        print(f"clock duty cycle {duty:.3f}")
     print("bits " + "".join(str(b) for b in bits))
     print(f"density = {value:.6f}")
     print(f"density_error = {measure.density_error(value, cin):.6f}")
+    print(f"int_excursion_v = {measure.excursion(time, integrator, vref, start, stop):.5f}")
     print(f"supply_ua = {supply * 1e6:.4f}")
+
+
+def options():
+    """Clock duty cycle and fixed codes of a run outside sign-off (make duty)."""
+    duty = float(os.environ.get("TUSCA_CLOCK_DUTY", "0.5"))
+    if not 0.3 <= duty <= 0.7:
+        raise BenchError(f"clock duty cycle {duty} outside 0.3 to 0.7")
+    text = os.environ.get("TUSCA_CODES", "")
+    if not text:
+        return duty, None
+    match = re.fullmatch(r"\s*(\d+)\s*,\s*(\d+)\s*", text)
+    if not match or int(match.group(1)) > trim.CODE_MAX or int(match.group(2)) >= trim.GAIN_CODES:
+        raise BenchError(f"TUSCA_CODES must be 'offset,gain' within range, got {text!r}")
+    return duty, (int(match.group(1)), int(match.group(2)))
+
+
+def calibrated_codes(env):
+    """Gain code at 27 C and 1.8 V on the corner's process, then the offset code at the corner."""
+    vdd, vref = env["vdd"], env["vref"]
+    deck = calibration_deck(calibration_header(env["header"]), env["netlist"], 1.8, vref,
+                            104, GAIN_CODE_USED, CALIBRATION_INPUTS)
+    low, high = calibration_densities(run_ngspice(deck, "gain_calibration", env["dir"]), 2)
+    gain = trim.gain_code(low, high, *CALIBRATION_INPUTS, GAIN_CODE_USED)
+    print(f"calibration at 27 C and 1.8 V, gain code {GAIN_CODE_USED}: densities {low:.4f} and {high:.4f} "
+          f"at cin -200 fF and +200 fF")
+
+    densities = []
+    for code in OFFSET_CODES:
+        deck = calibration_deck(env["header"], env["netlist"], vdd, vref, code, gain, (0.0,))
+        densities += calibration_densities(run_ngspice(deck, f"offset_calibration_{code}", env["dir"]), 1)
+    code = trim.offset_code(OFFSET_CODES[0], densities[0], OFFSET_CODES[1], densities[1])
+    print(f"calibration at the corner, gain code {gain}: densities {densities[0]:.4f} and {densities[1]:.4f} "
+          f"at codes {OFFSET_CODES[0]} and {OFFSET_CODES[1]}, cin 0")
+    print("codes from transistor-level block runs (front end and core, integrator held at vref)")
+    return code, gain
 
 
 if __name__ == "__main__":

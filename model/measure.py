@@ -88,6 +88,19 @@ def density_error(measured, cin):
     return abs(measured - ideal_density(cin))
 
 
+def excursion(time, value, reference, start, stop):
+    """Largest distance of a waveform from a reference level between start and stop."""
+    if stop <= start:
+        raise MeasurementError("excursion needs stop after start")
+    check_span(time, start, stop, "excursion")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("excursion: the waveform holds a value that is not a number")
+    return float(np.max(np.abs(samples - reference)))
+
+
 # ---------------------------------------------------------------- averages
 
 def average(time, value, start, stop):

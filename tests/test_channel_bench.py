@@ -76,3 +76,33 @@ def test_garbled_calibration_charge_fails():
     output = calibration_output([(-3e-12, 1e-12)]).replace("1e-12", "1e-1x2")
     with pytest.raises(channel.BenchError):
         channel.calibration_densities(output, 1)
+
+
+def test_options_default_to_half_duty_and_calibration(monkeypatch):
+    monkeypatch.delenv("TUSCA_CLOCK_DUTY", raising=False)
+    monkeypatch.delenv("TUSCA_CODES", raising=False)
+    assert channel.options() == (0.5, None)
+
+
+def test_options_read_duty_and_codes(monkeypatch):
+    monkeypatch.setenv("TUSCA_CLOCK_DUTY", "0.45")
+    monkeypatch.setenv("TUSCA_CODES", "104, 3")
+    assert channel.options() == (pytest.approx(0.45), (104, 3))
+
+
+@pytest.mark.parametrize("name, value", [("TUSCA_CODES", "104"), ("TUSCA_CODES", "128,3"),
+                                         ("TUSCA_CODES", "104,8"), ("TUSCA_CLOCK_DUTY", "0.9")])
+def test_options_out_of_range_fail(monkeypatch, name, value):
+    monkeypatch.delenv("TUSCA_CLOCK_DUTY", raising=False)
+    monkeypatch.delenv("TUSCA_CODES", raising=False)
+    monkeypatch.setenv(name, value)
+    with pytest.raises(channel.BenchError):
+        channel.options()
+
+
+def test_clock_duty_sets_the_high_time():
+    half = [line for line in channel.sources(1.8, 0.9, 64, 4, 0.0) if line.startswith("vclk")][0]
+    low = [line for line in channel.sources(1.8, 0.9, 64, 4, 0.0, 0.45) if line.startswith("vclk")][0]
+    width = lambda line: float(line.split()[-2])
+    assert width(half) == pytest.approx(channel.PERIOD / 2 - 5e-9)
+    assert width(low) == pytest.approx(0.45 * channel.PERIOD - 5e-9)

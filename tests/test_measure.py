@@ -109,6 +109,36 @@ def test_harmonic_amplitudes():
 
 # ---------------------------------------------------------------- reading
 
+# ---------------------------------------------------------------- integrator excursion
+
+def test_excursion_of_a_triangle_on_vref():
+    time = np.linspace(0, 4e-3, 4001)
+    triangle = 0.9 + 0.3 * (2 * np.abs((time / 1e-3) % 1 - 0.5) * 2 - 1)
+    assert measure.excursion(time, triangle, 0.9, 0, 4e-3) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_excursion_takes_the_larger_side_in_both_orders():
+    time = np.linspace(0, 2e-3, 2001)
+    high_first = np.where(time < 1e-3, 0.9 + 0.25, 0.9 - 0.1)
+    low_first = np.where(time < 1e-3, 0.9 - 0.25, 0.9 + 0.1)
+    assert measure.excursion(time, high_first, 0.9, 0, 2e-3) == pytest.approx(0.25)
+    assert measure.excursion(time, low_first, 0.9, 0, 2e-3) == pytest.approx(0.25)
+
+
+def test_excursion_ignores_the_reset_before_start():
+    time = np.linspace(0, 2e-3, 2001)
+    value = np.where(time < 0.5e-3, 1.8, 0.95)
+    assert measure.excursion(time, value, 0.9, 0.6e-3, 2e-3) == pytest.approx(0.05)
+
+
+def test_excursion_outside_record_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(MeasurementError, match="outside the waveform"):
+        measure.excursion(time, np.zeros(11), 0.9, 0, 2e-3)
+    with pytest.raises(MeasurementError):
+        measure.excursion(time, np.full(11, np.nan), 0.9, 0, 1e-3)
+
+
 def test_read_wrdata(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" 0.0 1.0 0.0 2.0\n 1.0 3.0 1.0 4.0\n")

@@ -122,28 +122,28 @@ C {devices/lab_pin.sym} 1200 -430 0 1 {name=l55 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 1200 -370 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {1.8 pF, 76 deg at 1.3 MHz} 1160 -340 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M14 L=8 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M14 L=4 W=32 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l57 sig_type=std_logic lab=loop_p}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l58 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {eight output units, large area for 1/f} -40 -140 0 0 0.15 0.15 {}
+T {eight output units, weak inversion so that mismatch only scales} -40 -140 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -200 0 0 {name=M15 L=8 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 -200 0 0 {name=M15 L=4 W=32 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 260 -230 0 1 {name=l61 sig_type=std_logic lab=loop_n}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l62 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 260 -170 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 260 -200 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {eight output units, large area for 1/f} 200 -140 0 0 0.15 0.15 {}
+T {eight output units, weak inversion so that mismatch only scales} 200 -140 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 480 -200 0 0 {name=M16 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -200 0 0 {name=M16 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 1 {name=l65 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 460 -200 0 0 {name=l66 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 500 -170 0 1 {name=l67 sig_type=std_logic lab=loop_p}
 C {devices/lab_pin.sym} 500 -200 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {Cascoded to match the output mirror Vds. Without it the ratio is 1/9.4.} 440 -140 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=M17 L=1 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -200 0 0 {name=M17 L=1 W=4 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -230 0 1 {name=l69 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 700 -200 0 0 {name=l70 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 740 -170 0 1 {name=l71 sig_type=std_logic lab=loop_n}
@@ -176,56 +176,56 @@ C {devices/lab_pin.sym} 1300 -200 0 0 {name=l84 sig_type=std_logic lab=vss}
 T {unit} 1300 -140 0 0 0.15 0.15 {}
 
 T {---------------------------------------------------------------- output mirrors at 1/8} -40 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M18 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M18 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l85 sig_type=std_logic lab=sink_mirror}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l86 sig_type=std_logic lab=drive_p}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {one unit of M14} -40 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M19 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 0 {name=M19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l89 sig_type=std_logic lab=sink_out}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l90 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 260 30 0 1 {name=l91 sig_type=std_logic lab=sink_mirror}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {one unit of M16} 200 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M20 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 0 0 0 {name=M20 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 -30 0 1 {name=l93 sig_type=std_logic lab=turn_mirror}
 C {devices/lab_pin.sym} 460 0 0 0 {name=l94 sig_type=std_logic lab=drive_n}
 C {devices/lab_pin.sym} 500 30 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {one unit of M15} 440 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M21 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=M21 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l97 sig_type=std_logic lab=turn}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l98 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 740 30 0 1 {name=l99 sig_type=std_logic lab=turn_mirror}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {one unit of M17} 680 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=M22 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=M22 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l101 sig_type=std_logic lab=turn_source}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l102 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l103 sig_type=std_logic lab=turn}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l104 sig_type=std_logic lab=vdd}
-T {long cascode, output conductance under 3 nA/V} 920 60 0 0 0.15 0.15 {}
+T {cascode, wide enough to stay saturated over the swing} 920 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M23 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M23 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l106 sig_type=std_logic lab=turn}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l107 sig_type=std_logic lab=turn_source}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {0.25 uA, weak inversion} 1160 60 0 0 0.15 0.15 {}
+T {W/L = 8, weak inversion at 0.25 uA} 1160 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=M24 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=M24 L=4 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l109 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l110 sig_type=std_logic lab=turn}
 C {devices/lab_pin.sym} 1460 30 0 1 {name=l111 sig_type=std_logic lab=source_mirror}
 C {devices/lab_pin.sym} 1460 0 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {same as M23} 1400 60 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=M25 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 0 0 0 {name=M25 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l113 sig_type=std_logic lab=source_mirror}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l114 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1700 30 0 1 {name=l115 sig_type=std_logic lab=source_out}
