@@ -5,7 +5,7 @@ CELLS   := charge_amp offset_trim gain_stage core comparator clock_gen
 NETDIR  := build/xschem
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: netlists test signoff channel check clean
+.PHONY: netlists test signoff channel check clean crossings duty
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -19,20 +19,46 @@ $(NETDIR)/core.spice: xschem/converter.sch xschem/current_dac.sch
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/tusca.toml
+	signoff run signoff/tusca_core.toml
 
-channel: netlists
+channel: netlists layout
 	signoff sim signoff/tusca.toml channel --corner typical
 
-check: netlists
+check: netlists layout
 	python3 -m pytest -q tests
 	@echo "---------------------------------------------------------------- signoff/pending"
 	@cat signoff/pending
-	@start=$$(date +%s); signoff run signoff/tusca.toml; status=$$?; \
-	  echo "---------------------------------------------------------------- bench times"; \
+	@status=0; for config in tusca tusca_core; do \
+	  start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
+	  echo "---------------------------------------------------------------- bench times, $$config"; \
 	  echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	  python3 benches/times.py build/signoff/tusca; exit $$status
+	  python3 benches/times.py build/signoff/$$config || status=1; \
+	done; exit $$status
+
+crossings: netlists layout
+	@mkdir -p build
+	bash benches/crossings.sh
+
+duty: netlists layout
+	bash benches/duty.sh
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout picture
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl $(NETDIR)/core.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) layout/core.tcl </dev/null >build/layout/core.log 2>&1
+	@test -s $@ || { tail -5 build/layout/core.log; echo "magic wrote no layout"; exit 1; }
+
+picture: build/layout/core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/core_layout.png

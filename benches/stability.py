@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.netlist import NetlistError, opened  # noqa: E402
+from benches.netlist import NetlistError, gate_width, opened, opened_at_gates, subcircuits  # noqa: E402
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
 from model import measure  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
@@ -58,7 +58,33 @@ def amplifier_copies(text, cell, virtual_p, virtual_n):
     return [differential] + common
 
 
-def core_copies(text):
+def core_copies(text, schematic):
+    """Converter and reference loops of core, broken at their gates.
+
+    A schematic core keeps its two children, which are opened by device name. An extracted core is
+    flat, with the children's nets as x1_* and x2_*, and is opened at the same gates by net.
+    """
+    if "converter" in subcircuits(text):
+        return hierarchical_core_copies(text)
+    cells = subcircuits(schematic)
+    for cell in ("converter", "current_dac"):
+        if cell not in cells:
+            raise NetlistError(f"no subcircuit {cell} in the core schematic")
+    drive_width, _ = gate_width(cells["converter"], "drive_p")
+    rtop_width, _ = gate_width(cells["current_dac"], "rtop", {"amp_mirror", "tail"})
+    copies = []
+    for suffix, injection in (("v", ["vinj x1_drive_break x1_drive_p dc 0 ac 1"]),
+                              ("i", ["vinj x1_drive_break x1_drive_p dc 0", "iinj 0 x1_drive_p dc 0 ac 1"])):
+        copies.append(opened_at_gates(text, "core", f"core_converter_{suffix}", "x1_drive_p", "x1_drive_break",
+                                      drive_width, additions=injection))
+    for suffix, injection in (("v", ["vinj x2_rtop_break x2_rtop dc 0 ac 1"]),
+                              ("i", ["vinj x2_rtop_break x2_rtop dc 0", "iinj 0 x2_rtop dc 0 ac 1"])):
+        copies.append(opened_at_gates(text, "core", f"core_reference_{suffix}", "x2_rtop", "x2_rtop_break",
+                                      rtop_width, channel={"x2_amp_mirror", "x2_tail"}, additions=injection))
+    return copies
+
+
+def hierarchical_core_copies(text):
     copies = []
     for suffix, injection in (("v", ["vinj drive_break drive_p dc 0 ac 1"]),
                               ("i", ["vinj drive_break drive_p dc 0", "iinj 0 drive_p dc 0 ac 1"])):
@@ -72,6 +98,15 @@ def core_copies(text):
                              rewires=[("xm3", 1, "rtop", "rtop_break")], additions=injection))
         copies.append(opened(text, "core", f"core_reference_{suffix}", retargets=[("x2", f"current_dac_{suffix}")]))
     return copies
+
+
+def probes(flat):
+    """Node and branch names of the core breaks, as (converter, reference) triples of y, x, i."""
+    if flat:
+        return (("v(xcv_v.x1_drive_p)", "v(xcv_v.x1_drive_break)", "v.xcv_i.vinj#branch"),
+                ("v(xrf_v.x2_rtop)", "v(xrf_v.x2_rtop_break)", "v.xrf_i.vinj#branch"))
+    return (("v(xcv_v.x1.drive_p)", "v(xcv_v.x1.drive_break)", "v.xcv_i.x1.vinj#branch"),
+            ("v(xrf_v.x2.rtop)", "v(xrf_v.x2.rtop_break)", "v.xrf_i.x2.vinj#branch"))
 
 
 # ---------------------------------------------------------------- deck
@@ -117,7 +152,8 @@ def core_context(name, cell):
     ]
 
 
-def deck(header, netlist, copies_path):
+def deck(header, netlist, copies_path, flat=False):
+    converter, reference = probes(flat)
     lines = ["* loop gains, broken in place", header, f".include {netlist}", f".include {copies_path}",
              "vdd vdd 0 {vdd}", "vrs vref_s 0 {vref}", "vhi hi 0 {vdd}", "vlo lo 0 0", "vcm cm_in 0 0.5",
              "vinp in_p_s 0 0.6", "vinn in_n_s 0 0.6"]
@@ -147,14 +183,12 @@ def deck(header, netlist, copies_path):
     lines.append("let cgs_y = v(xgs_cmv.cmfb)")
     lines.append("let cgs_x = v(xgs_cmv.cmfb_gate)")
     lines.append("let cgs_i = v.xgs_cmi.vinj#branch")
-    lines.append("let rf_y = v(xrf_v.x2.rtop)")
-    lines.append("let rf_x = v(xrf_v.x2.rtop_break)")
-    lines.append("let rf_i = v.xrf_i.x2.vinj#branch")
+    lines += [f"let rf_{name} = {probe}" for name, probe in zip("yxi", reference)]
     lines.append("wrdata amplifiers.txt ca_y ca_x gs_y gs_x cca_y cca_x cca_i cgs_y cgs_x cgs_i rf_y rf_x rf_i")
     for index, level in enumerate(CONVERTER_INPUTS):
         lines += [f"alter vinp dc = {level}", "ac dec 40 1 1g"]
-        lines += ["let cv_y = v(xcv_v.x1.drive_p)", "let cv_x = v(xcv_v.x1.drive_break)",
-                  "let cv_i = v.xcv_i.x1.vinj#branch", f"wrdata converter_{index}.txt cv_y cv_x cv_i"]
+        lines += [f"let cv_{name} = {probe}" for name, probe in zip("yxi", converter)]
+        lines += [f"wrdata converter_{index}.txt cv_y cv_x cv_i"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -178,9 +212,10 @@ def main():
     text = Path(netlist).read_text()
     copies = amplifier_copies(text, "charge_amp", "sense_p", "sense_n")
     copies += amplifier_copies(text, "gain_stage", "virtual_p", "virtual_n")
-    copies += core_copies(text)
+    flat = "converter" not in subcircuits(text)
+    copies += core_copies(text, (ROOT / "build/xschem/core.spice").read_text() if flat else "")
     (workdir / "opened.spice").write_text("* cells opened at their break points\n" + "".join(copies))
-    run_ngspice(deck(Path(header).read_text(), netlist, "opened.spice"), "stability", workdir)
+    run_ngspice(deck(Path(header).read_text(), netlist, "opened.spice", flat), "stability", workdir)
 
     frequency, vectors = measure.read_wrdata(workdir / "amplifiers.txt", 13, complex_values=True)
     ca_y, ca_x, gs_y, gs_x, cca_y, cca_x, cca_i, cgs_y, cgs_x, cgs_i, rf_y, rf_x, rf_i = vectors

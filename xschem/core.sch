@@ -51,7 +51,3 @@ C {devices/lab_pin.sym} 700 20 0 1 {name=l19 sig_type=std_logic lab=ib_cv}
 C {devices/lab_pin.sym} 600 -120 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 600 120 0 1 {name=l21 sig_type=std_logic lab=vss}
 
-C {devices/capa.sym} 900 100 0 0 {name=C1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 70 0 1 {name=l22 sig_type=std_logic lab=ib_cv}
-C {devices/lab_pin.sym} 900 130 0 1 {name=l23 sig_type=std_logic lab=vss}
-T {wire load estimate, ib_cv across the core} 860 160 0 0 0.15 0.15 {}
