@@ -139,6 +139,36 @@ and the untrimmed offset is the applied trim in nominal 10 fF steps plus the sig
 ngspice keeps a vector in the plot that made it, so the first offset deck lost its base values and
 running code at the next transient and stopped with errors. Scalars that live across trials are now
 ngspice variables (set), and each trial's charges are measured in its own plot.
+1.20 Converter distortion under mismatch
+----------------------------------------
+
+With device mismatch the converter's THD fell to -47 dB in one sample of ten at typical, although it read
+-73 dB without mismatch. Each half alone read about -44 dB of second harmonic in the worst samples, from
+the mirrors that copy the loop current to the output. They ran in moderate inversion, where a threshold
+offset gives a ratio error that moves with the current, and the 1 uA signal swings the loop current from
+1 to 3 uA. The loop devices and their 1/8 output copies are now W/L = 32/4 and the pmos mirror W/L = 32/4,
+all in weak inversion, where an offset only scales the current. Their cascodes are wider at the same
+current density. The worst of ten samples now reads -64.2 dB at typical, and the noise estimate moved
+from 0.100 to 0.095 fF.
+
+1.21 Layout rule errors while the core was drawn
+------------------------------------------------
+
+The input devices' wells (src_p and src_n) were drawn 0.6 um apart, and MIM pin pads within 1.34 um of
+the capacitor layer. Units in rows with a well each and the MIM rows are now 1.8 um apart, and the pins sit
+1.8 um below the bottom plate. Metal3 track ends were narrower than their via pads and now run 0.25 um past
+the last via. Single fingers of 32 um put diffusion more than 15 um from a tap (latch-up rules), so
+fingers over 16 um are split. rz has no device inside core, so it gets a labelled stub for LVS.
+
+1.22 Start-up fault masked by the drawn wiring
+----------------------------------------------
+
+The planted fault that ties the gate of the start-up leg's pull-up to vdd left the reference dead on the
+schematic, but not on the extracted core. The wiring couples the supply ramp into the reference loop
+(vdd to vcp 42 fF, to amp_mirror 38 fF, to gate 21 fF), which starts it on a 10 us and a 1 ms ramp. The
+start-up leg stays, since coupling is no guarantee. A second fault, a leg that never turns off, is caught
+on the extracted core, and the first is kept as a listed miss.
+
 
 2. Verification choices
 =======================

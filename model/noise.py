@@ -7,7 +7,7 @@ from model.measure import MeasurementError
 
 OVERSAMPLING = 256
 FEEDBACK_CAP = 2e-12
-GAIN = 1.78
+GAIN = 1.92
 FULL_SCALE_CURRENT = 0.25e-6
 FULL_SCALE_CAP = 250e-15
 

@@ -255,50 +255,50 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l132 lab=out_n}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l133 lab=phi2}
 C {devices/lab_pin.sym} 620 430 0 1 {name=l134 lab=virtual_p}
 C {devices/lab_pin.sym} 620 400 0 1 {name=l135 lab=vss}
-T {small, injection lands on 2.6 pF} 580 450 0 0 0.15 0.15 {}
+T {small, injection lands on 1.5 pF} 580 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M29 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l136 lab=out_p}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l137 lab=phi2}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l138 lab=virtual_n}
 C {devices/lab_pin.sym} 820 400 0 1 {name=l139 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C5 model=cap_mim_m3_1 W=27.83 L=27.83 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C5 model=cap_mim_m3_1 W=19.63 L=19.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 370 0 1 {name=l140 lab=virtual_p}
 C {devices/lab_pin.sym} 1000 430 0 1 {name=l141 lab=in_n}
-T {Cs 1.566 pF, gain at code 0} 980 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C6 model=cap_mim_m3_1 W=27.83 L=27.83 MF=1 spiceprefix=X}
+T {Cs 0.78 pF, gain at code 0, small to settle early in conv} 980 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C6 model=cap_mim_m3_1 W=19.63 L=19.63 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 1 {name=l142 lab=virtual_n}
 C {devices/lab_pin.sym} 1200 430 0 1 {name=l143 lab=in_p}
-T {Cs 1.566 pF} 1180 470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C7 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {Cs 0.78 pF} 1180 470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C7 model=cap_mim_m3_1 W=15.06 L=15.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 370 0 1 {name=l144 lab=virtual_p}
 C {devices/lab_pin.sym} 1400 430 0 1 {name=l145 lab=out_n}
-T {Cf2 1 pF} 1380 450 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C8 model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
+T {Cf2 0.46 pF, nominal gain 1.92} 1380 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=C8 model=cap_mim_m3_1 W=15.06 L=15.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 370 0 1 {name=l146 lab=virtual_n}
 C {devices/lab_pin.sym} 1600 430 0 1 {name=l147 lab=out_p}
-T {Cf2 1 pF} 1580 470 0 0 0.15 0.15 {}
+T {Cf2 0.46 pF} 1580 470 0 0 0.15 0.15 {}
 
 T {gain code units} 0 520 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C9 model=cap_mim_m3_1 W=5.37 L=5.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=C9 model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l148 lab=virtual_p}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l149 lab=unit0_p}
-T {61 fF, 3.4% of gain a step} -20 650 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C10 model=cap_mim_m3_1 W=5.37 L=5.37 MF=2 spiceprefix=X}
+T {30 fF, 3.4% of gain a step} -20 650 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 600 0 0 {name=C10 model=cap_mim_m3_1 W=3.75 L=3.75 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 200 570 0 1 {name=l150 lab=virtual_p}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l151 lab=unit1_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C11 model=cap_mim_m3_1 W=5.37 L=5.37 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=C11 model=cap_mim_m3_1 W=3.75 L=3.75 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l152 lab=virtual_p}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l153 lab=unit2_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C12 model=cap_mim_m3_1 W=5.37 L=5.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=C12 model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l154 lab=virtual_n}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l155 lab=unit0_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C13 model=cap_mim_m3_1 W=5.37 L=5.37 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C13 model=cap_mim_m3_1 W=3.75 L=3.75 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l156 lab=virtual_n}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l157 lab=unit1_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C14 model=cap_mim_m3_1 W=5.37 L=5.37 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=C14 model=cap_mim_m3_1 W=3.75 L=3.75 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 570 0 1 {name=l158 lab=virtual_n}
 C {devices/lab_pin.sym} 1000 630 0 1 {name=l159 lab=unit2_n}
-T {binary copies of the 61 fF unit} 180 650 0 0 0.15 0.15 {}
+T {binary copies of the 30 fF unit} 180 650 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l160 lab=in_n}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l161 lab=gain0}

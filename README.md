@@ -31,7 +31,7 @@ The cells are listed in the table below.
 |---|---|---|
 | charge_amp | com switches, folded-cascode OTA with SC CMFB, Cf = 2 pF, autozero, 4.0 pF compensation | xschem/charge_amp.sch |
 | offset_trim | 7-bit array of 5 fF MIM pairs, t = (code - 64) x 10 fF | xschem/offset_trim.sch |
-| gain_stage | SC amplifier, gain 1.78 x (0.88 + 0.24 k / 7) | xschem/gain_stage.sch |
+| gain_stage | SC amplifier, gain 1.92 x (0.88 + 0.24 k / 7) | xschem/gain_stage.sch |
 | converter | lvt PMOS followers in local loops, R_conv = 200 kOhm, output (I_p - I_n)/8 | xschem/converter.sch |
 | current_dac | reference loop with R_dac = 450 kOhm, start-up leg, bias sinks, RZ push and pull units, C_int | xschem/current_dac.sch |
 | core | converter and current_dac, the cell to be drawn | xschem/core.sch |
