@@ -68,9 +68,10 @@ The table below lists the faults of the first review.
      - serious
      - Every trim step is a pair of 5 fF cells driven in opposite senses on the two inputs, and each input
        carries 4.0 pF of compensation driven against com.
-     - Channel bench at cimb = +400 fF. The offset bench prints the front-end gain relative to ideal at
-       the code it reaches (front_end_gain), codes near 24 and 104. Not closed: 0.963 at code 24 against
-       0.929 at code 104 (typical, no mismatch), listed in signoff/pending.
+     - Channel bench at cimb = +400 fF. The offset bench prints the front-end gain at the codes of both
+       imbalances on one mismatch draw, held by the project row trim_gain_shift (at most 0.5%). The
+       earlier reading of 0.963 at code 24 against 0.929 at code 104 came from the bench's own
+       single-ended probe (section 4, case 3).
    * - 7
      - The reference loop has a zero-current state, so the channel may never start.
      - serious
@@ -171,3 +172,89 @@ The cases below came from a second reading of the plan and the specification.
      - The channel has an input clear that resets the integrator and leaves the amplifiers running. trim_sar
        is to hold it for at least 32 cycles after reset before its first count.
      - trim_sar and its logic bench are not built yet (listed in signoff/pending).
+
+4. Findings on the first transistor-level channel
+=================================================
+
+The cases below came from reading the waveforms of the channel and its blocks at typical, slow and fast,
+and from the benches added to hold them. Figures are from the schematic of the front end, comparator and
+clock_gen with the core extracted from its layout, unless the case says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The comparator undoes its decisions. v(int) wandered from 0.58 to 1.67 V at typical, sawed from 0.9 to
+       1.3 V at slow and sat at 1.89 V at fast, where row density read 0.697.
+     - serious
+     - COMPARATOR_FIX
+     - Comparator bench (row comparator_decisions, every corner) and row int_excursion (channel bench, every
+       corner).
+   * - 2
+     - The front-end gain was centred 7% low: typical computed gain code 6 and slow needed more than the end
+       code 7. The front end was still settling when the integration window opened in phi1.
+     - serious
+     - The gain stage capacitors are halved, which raises its unity-gain frequency to 0.6 MHz, and the
+       nominal gain is 1.92. Typical, slow and fast compute gain codes 3, 6 and 1.
+     - Channel bench, which prints the gain code and its calibration densities at each corner.
+   * - 3
+     - The front-end gain read 0.929 at code 104 and 0.963 at code 24. The offset bench probed the gain by
+       adding 100 fF to sense_p alone, and the common-mode half of that probe met the sensor's own
+       imbalance. The circuit's gain moves by under 0.1% between the two codes.
+     - serious (bench)
+     - The probe moves C1 and C2 in opposite senses, as the sensor does. The densities behind the gain and
+       the residual use a 50 ns step, because a 500 ns step moved them by 0.001.
+     - Project row trim_gain_shift (offset bench, 10 samples at each imbalance).
+   * - 4
+     - At fast the supply current followed the input (26.5 uA at cin = -200 fF, 41.2 uA at cin = 0).
+     - minor
+     - SUPPLY_FIX
+     - Row supply_current at typical; the channel bench prints supply_ua at every corner.
+   * - 5
+     - With device mismatch the converter's THD read -47 dB in one sample of ten, from mirrors in moderate
+       inversion whose threshold offsets give a ratio that moves with the current.
+     - serious
+     - Loop, output and pmos mirrors in weak inversion (W/L = 32/4), wider cascodes at the same density.
+       The worst of ten samples reads -64.2 dB.
+     - Project row converter_thd_mismatch (converter bench, 10 samples at typical).
+   * - 6
+     - The estimated 20 fF wire load on ib_cv inside core is an ideal element, which LVS of the drawn core
+       refuses.
+     - minor
+     - Removed: the extracted core carries its own wiring.
+     - LVS of the core configuration.
+   * - 7
+     - The start-up fault with the pull-up gate on vdd is not caught on the extracted core, because supply
+       coupling through the wiring starts the reference loop.
+     - minor
+     - None in the circuit. A second fault, a leg that never turns off, is caught on the extracted core,
+       and the first stays as a listed miss in signoff/pending.
+     - Faults startup_leg_gate (listed miss) and startup_leg_stuck.
+   * - 8
+     - The com, comp and trim drivers pull down before they pull up, so comp and the trim plates reach
+       -0.55 to -0.70 V for about 20 ns at every delayed-phase edge.
+     - serious
+     - Not fixed. Fast NMOS pull-ups on the rising side removed the dips but drew a 7 pC pulse from vref that
+       moved the offset search (12.5 fF residual in one sample). A slower matched version is the next
+       attempt.
+     - Listed in signoff/pending (front_end_edges).
+   * - 9
+     - The density per volt of the core varies by 2.7% over three mismatch draws (2% sigma over 20 offset
+       samples), while the front end varies by 0.04%. A gain code per process corner cannot remove it, and the
+       density rows run without mismatch.
+     - minor
+     - None yet. The converter's output mirrors and the DAC units are the first suspects.
+     - Offset bench (front_end_gain over 10 samples at each imbalance).
+   * - 10
+     - The gain rises 2.15% from 27 C to -40 C at slow, which is 0.0086 of density at 200 fF against the
+       plan's 0.006 line. About 1.3% of it is the core's own step response at the start of the window.
+     - minor
+     - None yet. Opening the conv and rz window 1 to 2 us later in phi1 would remove most of the front end's
+       part.
+     - Row density at slow.

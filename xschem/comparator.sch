@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {---------------------------------------------------------------- comparator.sch
-StrongARM comparator with NAND output latch} -400 -700 0 0 0.4 0.4 {}
+StrongARM comparator with NOR output latch} -400 -700 0 0 0.4 0.4 {}
 T {ports} -420 -560 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -500 0 0 {name=p1 lab=int}
 C {devices/ipin.sym} -400 -460 0 0 {name=p2 lab=vref}
