@@ -169,6 +169,39 @@ schematic, but not on the extracted core. The wiring couples the supply ramp int
 start-up leg stays, since coupling is no guarantee. A second fault, a leg that never turns off, is caught
 on the extracted core, and the first is kept as a listed miss.
 
+1.23 Latch decisions flipped by the integrator
+----------------------------------------------
+
+In the channel the comparator seemed to undo about a third of its decisions 10 to 20 ns after the strobe,
+and v(int) wandered far beyond the few DAC steps of a first-order loop. The comparator itself was not at
+fault. ngspice's default trapezoidal rule rings on the latch nodes, and its default charge tolerance
+(10 fC) is larger than the whole charge of a minimum-size latch node, so the error estimate never shortens
+the step and a latch can flip inside one step, most often the first step after a clock breakpoint. The
+comparator deck and the counted channel run use Gear integration, trtol = 1, chgtol = 1e-16 and steps of at
+most 20 ns, which agree with runs held to 0.5 ns steps. Extra capacitance on the latch nodes did not help.
+The same artefact held the StrongARM balanced through a whole phi2 when int sat within a millivolt of
+vref, which made the supply current at fast follow the input (41.2 uA at cin = 0). The counted channel run
+is about ten times slower with these settings.
+
+1.24 Front-end gain centred low
+-------------------------------
+
+The integration window opens at the start of phi1 while the gain stage is still settling (unity-gain
+frequency 0.5 MHz) and the charge amplifier's reset residual decays, which cost 5.2% of the gain at
+typical. Halving the gain stage capacitors raises its unity-gain frequency to 0.6 MHz and cuts the loss
+to 3.6%, and a nominal gain of 1.92 centres the code. Typical, slow and fast compute gain codes 3, 6 and 1,
+with about 1.5% of margin to the end codes at slow and fast.
+
+1.25 Trim-dependent gain was a probe artefact
+---------------------------------------------
+
+The offset bench measured the gain by adding 100 fF to sense_p alone. Half of that probe is common mode,
+which moves the charge amplifier's inputs by 4.2 mV and, through the sensor's own imbalance of 400 fF,
+adds 1.7 fC of differential charge with the sign of the imbalance. The probe now moves C1 and C2 in
+opposite senses, as the sensor does, and the gain moves by under 0.1% between the codes of +400 and -400 fF.
+The densities behind the gain and the residual also use a 50 ns step, because a 500 ns step moved each by
+about 0.001.
+
 
 2. Verification choices
 =======================

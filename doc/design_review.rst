@@ -193,7 +193,10 @@ clock_gen with the core extracted from its layout, unless the case says otherwis
      - The comparator undoes its decisions. v(int) wandered from 0.58 to 1.67 V at typical, sawed from 0.9 to
        1.3 V at slow and sat at 1.89 V at fast, where row density read 0.697.
      - serious
-     - COMPARATOR_FIX
+     - No circuit change. The flips came from the simulator: the default trapezoidal rule and charge
+       tolerance let a latch flip inside one long step. The comparator deck and the counted channel run use
+       Gear integration, trtol = 1, chgtol = 1e-16 and steps of at most 20 ns, checked against runs held
+       to 0.5 ns steps.
      - Comparator bench (row comparator_decisions, every corner) and row int_excursion (channel bench, every
        corner).
    * - 2
@@ -214,7 +217,9 @@ clock_gen with the core extracted from its layout, unless the case says otherwis
    * - 4
      - At fast the supply current followed the input (26.5 uA at cin = -200 fF, 41.2 uA at cin = 0).
      - minor
-     - SUPPLY_FIX
+     - No circuit change. The same artefact held the StrongARM balanced through phi2 when int sat within a
+       millivolt of vref. With the settings of case 1 the fast corner draws 26.6 to 26.9 uA at all three
+       inputs.
      - Row supply_current at typical; the channel bench prints supply_ua at every corner.
    * - 5
      - With device mismatch the converter's THD read -47 dB in one sample of ten, from mirrors in moderate

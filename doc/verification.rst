@@ -1,0 +1,176 @@
+.. ---------------------------------------------------------------- verification.rst
+.. Tusca runs outside continuous integration
+
+=====================
+Tusca verification
+=====================
+
+1. Crossing corners
+===================
+
+Each block's shortest bench was run once at the four crossings that the specification's ranges allow,
+outside CI, by ``make crossings`` (benches/crossings.sh), which runs ``signoff sim
+benches/crossings.toml comparator converter stability startup noise --samples 0`` on the corners that
+benches/crossings.toml adds to the sign-off configuration. The front end, comparator and clock_gen are
+schematics and the core is extracted from its layout. Mismatch was not simulated. The run of
+2026-12-22 gave the figures below.
+
+The corners are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold_high_supply
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - fast_hot_low_supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - slow_passives_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - fast_passives_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+The figures of each row are listed in the table below, with the limit of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - slow_cold_high_supply
+     - fast_hot_low_supply
+     - slow_passives_low
+     - fast_passives_high
+   * - comparator_decisions (wrong decisions)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - converter_thd
+     - -60 dB
+     - -82.1 dB
+     - -68.8 dB
+     - -64.3 dB
+     - -69.2 dB
+   * - converter transconductance
+     -
+     - 1.166 uA/V
+     - 1.406 uA/V
+     - 1.577 uA/V
+     - 1.054 uA/V
+   * - noise
+     - 0.12 fF
+     - 0.090 fF
+     - 0.107 fF
+     - 0.107 fF
+     - 0.092 fF
+   * - startup
+     - 200 us
+     - 11.1 us
+     - 10.7 us
+     - 10.7 us
+     - 12.0 us
+   * - startup_bias
+     - 5%
+     - 0.16%
+     - 0.15%
+     - 0.10%
+     - 0.20%
+   * - charge_amp_stability
+     - 60 deg
+     - 89.3 deg
+     - not measured
+     - 89.1 deg
+     - 89.7 deg
+   * - gain_stage_stability
+     - 60 deg
+     - 88.4 deg
+     - not measured
+     - 88.2 deg
+     - 89.3 deg
+   * - common_mode_stability
+     - 45 deg
+     - 76.4 deg
+     - not measured
+     - 74.8 deg
+     - 78.4 deg
+   * - converter_stability
+     - 45 deg
+     - 70.9 deg
+     - not measured
+     - 70.2 deg
+     - 72.8 deg
+   * - reference_stability
+     - 45 deg
+     - 61.7 deg
+     - not measured
+     - 55.4 deg
+     - 63.2 deg
+
+Two results miss. At fast_hot_low_supply the stability bench stopped with an error, because the
+reference loop's return ratio reads 113 dB at -107 deg at 1 Hz, the first point of its sweep, and the
+bench refuses a loop that is not clearly negative feedback there. A sweep from 1 mHz showed -180 deg
+below 0.1 Hz, while the loop crosses unity near 0.4 MHz with about 55 deg of margin. The start-up bench at
+the same corner settles to 2.235 uA of reference current with 0.15% error, so the loop regulates in a
+transient. The cause is not found, and the case is listed in signoff/pending. Because the bench stops,
+none of the five stability rows has a figure at that corner. The converter's stretch row (-66 dB) is
+missed at slow_passives_low with -64.3 dB, where the transconductance is highest. The comparator's
+decision delay stayed between 1.06 and 2.74 ns and its kickback on vref under 2.5 mV.
+
+2. Clock duty cycle
+===================
+
+``make duty`` (benches/duty.sh) runs the channel at typical with cin = +200 fF, first with a 50% clock and
+calibrated codes, then with a 45% and a 55% clock on the codes of the 50% run (offset code 104, gain code
+3). The conv and rz window is one window inside phi1, so the gain should not follow the duty cycle. The
+runs of 2026-12-22 (schematic front end, extracted core, counted run with 20 ns steps) gave the densities
+below, against the ideal 0.9. The 50% run is the run of row density at typical, cin = +200 fF, in the
+sign-off run of the same tree, and the 45% and 55% runs were started by hand with the commands of
+benches/duty.sh.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock high time
+     - Density over 64 cycles
+     - Error against 0.5 + cin/500 fF
+   * - 45%
+     - 0.875
+     - 0.025
+   * - 50%
+     - 0.8906
+     - 0.0094
+   * - 55%
+     - 0.8906
+     - 0.0094
+
+The 45% run reads one count of 64 less than the 50% run, within the counting error of a 64-cycle record,
+and all three meet the limit of 0.04.
+
+3. Comparator decisions and the simulator
+=========================================
+
+The comparator deck and the counted channel run use Gear integration with trtol = 1, chgtol = 1e-16 and
+steps of at most 20 ns. With ngspice's defaults the comparator bench counted 11 wrong decisions of 17 at
+typical, and the channel at fast read a density of 0.969 at cin = 0. Runs held to 0.5 ns steps gave no
+wrong decision at typical and slow, and runs held to 0.1 ns steps decided the first six steps correctly,
+which is where they were stopped. A planted offset of the input pair (0.5 um against 0.42 um) gave four
+wrong decisions, so the bench sees an offset of a few tens of millivolts. These runs were made by hand
+with the comparator deck's own netlist and are not repeated in CI.
