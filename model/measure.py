@@ -90,12 +90,7 @@ def density_error(measured, cin):
 
 def excursion(time, value, reference, start, stop):
     """Largest distance of a waveform from a reference level between start and stop."""
-    if stop <= start:
-        raise MeasurementError("excursion needs stop after start")
-    check_span(time, start, stop, "excursion")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value)
+    _, samples = window(time, value, start, stop, "excursion")
     if not np.all(np.isfinite(samples)):
         raise MeasurementError("excursion: the waveform holds a value that is not a number")
     return float(np.max(np.abs(samples - reference)))
@@ -103,14 +98,19 @@ def excursion(time, value, reference, start, stop):
 
 # ---------------------------------------------------------------- averages
 
-def average(time, value, start, stop):
-    """Time average of a waveform between start and stop, trapezoidal."""
+def window(time, value, start, stop, what):
+    """The record's own points between start and stop, with both ends interpolated."""
     if stop <= start:
-        raise MeasurementError("average needs stop after start")
-    check_span(time, start, stop, "average")
+        raise MeasurementError(f"{what} needs stop after start")
+    check_span(time, start, stop, what)
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value)
+    return grid, np.interp(grid, time, value)
+
+
+def average(time, value, start, stop):
+    """Time average of a waveform between start and stop, trapezoidal."""
+    grid, samples = window(time, value, start, stop, "average")
     area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid))
     return float(area / (stop - start))
 

@@ -34,64 +34,64 @@ The cells are listed in the table below.
 | gain_stage | SC amplifier, gain 1.92 x (0.88 + 0.24 k / 7) | xschem/gain_stage.sch |
 | converter | lvt PMOS followers in local loops, R_conv = 200 kOhm, output (I_p - I_n)/8 | xschem/converter.sch |
 | current_dac | reference loop with R_dac = 450 kOhm, start-up leg, bias sinks, RZ push and pull units, C_int | xschem/current_dac.sch |
-| core | converter and current_dac, the cell to be drawn | xschem/core.sch |
+| core | converter and current_dac, drawn by a Magic Tcl script and simulated from its extraction | xschem/core.sch, layout/core.tcl |
 | comparator | StrongARM latch with NOR output latch | xschem/comparator.sch |
 | clock_gen | non-overlapping phases, delayed copies, windows and integrator reset | xschem/clock_gen.sch |
 | channel | top level | spice/channel.spice |
 
 ## 2. Results
 
-Every figure below comes from one `signoff run signoff/tusca.toml` (the run of `bash .ci/run`) on the
-schematic netlists, with junction areas and estimated wire loads. No block is drawn yet, so no figure
-is from an extracted layout, and the model does not exist yet.
+Every figure below comes from one `bash .ci/run` in a fresh clone of this tree on 2026-12-22, which ran
+`signoff run` on signoff/tusca.toml and signoff/tusca_core.toml. The front end, comparator and clock_gen
+are simulated from their schematics with junction areas and estimated wire loads, and core from its
+extracted layout (capacitance only). The real-number model does not exist yet.
 
-The table below gives the worst figure over the corners that each row runs at (typical: tt, 1.8 V, 27 C;
-slow: ss, 1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). All are from the
-schematic, in the run of `signoff run signoff/tusca.toml` made on 2026-12-21 with this tree.
+The table below gives the worst figure at each corner that a row runs at (typical: tt, 1.8 V, 27 C; slow:
+ss, 1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). Rows with samples run at
+typical only, with 10 fixed-seed mismatch samples at each imbalance.
 
-| Row | Limit | Typical | Slow | Fast | Status |
-|---|---|---|---|---|---|
-| density_typical, density error after trim | at most 0.04 | 0.0156 | | | met |
-| density, density error after trim | at most 0.04 | 0.0156 | 0.025 | 0.697 | unmet at fast, pending |
-| converter_thd | at most -60 dB | -72.9 dB | -67.0 dB | -65.4 dB | met |
-| converter_thd_stretch | at most -66 dB | -72.9 dB | -67.0 dB | -65.4 dB | missed at fast (stretch) |
-| offset_residual, 10 mismatch samples at +/-400 fF | at most 10 fF | 5.4 fF | | | met |
-| offset_untrimmed, reported | | -424.6 to 418.9 fF | | | reported |
-| noise, estimate from .noise | at most 0.12 fF rms | 0.100 fF | 0.092 fF | 0.109 fF | met |
-| supply_current | at most 34 uA | 24.0 uA | | | met |
-| charge_amp_stability | at least 60 deg | 90.8 deg | 91.2 deg | 90.6 deg | met |
-| gain_stage_stability | at least 60 deg | 88.2 deg | 88.1 deg | 88.1 deg | met |
-| common_mode_stability | at least 45 deg | 79.0 deg | 79.6 deg | 78.2 deg | met |
-| converter_stability | at least 45 deg | 76.5 deg | 76.0 deg | 76.3 deg | met |
-| reference_stability | at least 45 deg | 68.7 deg | 70.0 deg | 67.7 deg | met |
-| startup | at most 200 us | 10.7 us | 10.9 us | 10.7 us | met |
-| sndr, sndr_stretch, model_agreement | | | | | model not built, pending |
-| logic_bench, logic_reset, flow rows | | | | | trim_sar not built, pending |
+RESULTS_TABLE
 
-The channel bench found offset code 104 and gain code 6 at typical, 97 and 7 at slow, and 113 and 3 at
-fast, from transistor-level runs of the front end and core with the integrator held at vref. The gain
-code at typical sits above the planned 3 to 4 and the slow corner uses the end code, so the nominal gain
-is to be re-centred.
+The channel bench found offset code 104 and gain code 3 at typical, 97 and 6 at slow, and 113 and 1 at
+fast, from transistor-level runs of the front end and core with the integrator held at vref. The counted
+densities at cin = -200, 0 and +200 fF were 0.109, 0.500 and 0.891 at typical, 0.094, 0.500 and 0.906 at
+slow, and 0.109, 0.500 and 0.891 at fast. v(int) stays within 0.34 V of vref, and bit follows the sign of
+v(int) - vref in every counted cycle of the fast run at +200 fF (read from its waveform).
+
+The drawn core (doc/core_layout.png) is 242.5 um by 391.3 um. It is DRC clean in KLayout's deck and
+Magic's full rules and matches its schematic in LVS. Its extracted converter reads a THD of -80.6, -67.6
+and -68.9 dB at typical, slow and fast, against -80.7, -67.6 and -68.9 dB on the schematic.
 
 Rows that are not met stand in signoff/pending with their best figure and reason. That list also names
-the parts of the specification that are not built yet: the model, trim_sar and its flow, the drawn core
-and its configuration of kind analog, and the datasheet.
+the parts of the specification that are not built yet (the model, trim_sar and its flow, and the
+datasheet), the planted fault that the extracted core no longer shows, and two open findings: the
+front-end driver edges that go 0.7 V below ground, and the reference loop's stability bench at the
+fast, hot, 1.62 V crossing. Runs made outside CI (crossings and clock duty cycle) are in
+doc/verification.rst.
 
 ## 3. Use
 
-Two commands do all the set-up and the work.
+The commands below do all the set-up and the work.
 
 | Command | What it does |
 |---|---|
-| `make channel` | builds the netlists and runs the channel bench at the typical corner, printing the codes, the density and its error for cin = -200, 0 and +200 fF, and the supply current |
-| `bash .ci/run` | installs what the project uses, builds every netlist from the xschem sources, runs the pytest tests, then `signoff run signoff/tusca.toml` whole, and prints signoff/pending |
+| `make channel` | builds the netlists and the core layout, and runs the channel bench at the typical corner for cin = -200, 0 and +200 fF |
+| `make layout` | draws the core with Magic from layout/core.tcl into build/layout/core.gds |
+| `make picture` | draws doc/core_layout.png from the layout with KLayout's Python module |
+| `make crossings` | runs each block's shortest bench at the four crossing corners of benches/crossings.toml (outside CI, about 10 minutes) |
+| `make duty` | runs the channel at typical and cin = +200 fF with a 50%, 45% and 55% clock (outside CI, about an hour) |
+| `bash .ci/run` | installs what the project uses, builds every netlist and the layout, runs the pytest tests, then `signoff run` whole on signoff/tusca.toml and signoff/tusca_core.toml, and prints signoff/pending and each bench's time |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
 what the project has built and builds nothing itself. Only a run whose last line is SIGNOFF PASS is signed
 off. While rows stand in signoff/pending the last line is SIGNOFF OPEN.
 
-It also uses ngspice 45, xschem, the sky130A kit under $PDK_ROOT, GNU make, Python 3 with NumPy, and
-pytest from PyPI.
+It also uses ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, GNU make,
+Python 3 with NumPy, and pytest from PyPI.
+
+The counted channel run uses Gear integration with tight charge tolerance and steps of at most 20 ns,
+because ngspice's defaults let a latch flip inside one long step (doc/design_notes.rst, note 1.23). Each
+counted run takes about 20 minutes, and the whole of `bash .ci/run` about an hour on 8 cores.
 
 ## 4. Tree
 
@@ -100,7 +100,8 @@ pytest from PyPI.
 | xschem/ | one schematic and symbol a cell, and the xschemrc that adds the kit |
 | spice/ | channel.spice, the hand-written top level with the front_end subcircuit |
 | benches/ | the ngspice decks and command benches, named as the benches of signoff/tusca.toml |
+| layout/ | core.tcl, the Magic script of the drawn core, and picture.py for its plot |
 | model/ | measurement, trim and noise arithmetic in Python (the real-number model will join it) |
-| signoff/ | tusca.toml, the copy of the locked limits, and pending |
-| doc/ | design review table and design notes |
+| signoff/ | tusca.toml and tusca_core.toml, the copies of their locked limits, and pending |
+| doc/ | design review table, design notes, runs made outside CI, the layout plot |
 | tests/ | pytest tests, planted faults in tests/faults/, cases in tests/cases/ |
