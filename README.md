@@ -50,7 +50,31 @@ The table below gives the worst figure at each corner that a row runs at (typica
 ss, 1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). Rows with samples run at
 typical only, with 10 fixed-seed mismatch samples at each imbalance.
 
-RESULTS_TABLE
+| Row | Limit | Typical | Slow | Fast | Status |
+|---|---|---|---|---|---|
+| density_typical | at most 0.04 | 0.009375 |  |  | met |
+| density | at most 0.04 | 0.009375 | 0.00625 | 0.009375 | met |
+| converter_thd | at most -60 dB | -80.6 dB | -67.56 dB | -68.86 dB | met |
+| converter_thd_stretch | at most -66 dB | -80.6 dB | -67.56 dB | -68.86 dB | met (stretch) |
+| offset_residual, 10 samples at each imbalance | at most 10 fF | 5.956 fF |  |  | met |
+| offset_untrimmed, 10 samples at each imbalance | reported | -418.9 to 427.1 fF |  |  | reported |
+| noise | at most 0.12 fF rms | 0.09819 fF rms | 0.08996 fF rms | 0.1076 fF rms | met |
+| supply_current | at most 34 uA | 22.98 uA |  |  | met |
+| charge_amp_stability | at least 60 deg | 89.31 deg | 89.84 deg | 89.11 deg | met |
+| gain_stage_stability | at least 60 deg | 88.83 deg | 88.47 deg | 88.99 deg | met |
+| common_mode_stability | at least 45 deg | 75.96 deg | 76.37 deg | 75.29 deg | met |
+| converter_stability | at least 45 deg | 71.41 deg | 71.04 deg | 71.88 deg | met |
+| reference_stability | at least 45 deg | 59.25 deg | 61.42 deg | 57.41 deg | met |
+| startup | at most 200 us | 10.87 us | 10.78 us | 10.82 us | met |
+| int_excursion | at most 0.384 V | 0.266 V | 0.2207 V | 0.3351 V | met |
+| converter_thd_mismatch, 10 samples | at most -60 dB | -66.7 dB |  |  | met |
+| startup_bias | at most 5 % | 0.146 % | 0.135 % | 0.15 % | met |
+| startup_slow_ramp | at most 200 us | 0 us | 0 us | 0 us | met |
+| startup_bias_slow_ramp | at most 5 % | 0.146 % | 0.134 % | 0.15 % | met |
+| trim_gain_shift, 10 samples at each imbalance | at most 0.5 % | 0.0631 % |  |  | met |
+| comparator_decisions | at most 0 | 0 | 0 | 0 | met |
+| sndr, sndr_stretch, model_agreement | | | | | model not built, pending |
+| logic_bench, logic_reset, flow rows | | | | | trim_sar not built, pending |
 
 The channel bench found offset code 104 and gain code 3 at typical, 97 and 6 at slow, and 113 and 1 at
 fast, from transistor-level runs of the front end and core with the integrator held at vref. The counted
