@@ -148,8 +148,8 @@ the mirrors that copy the loop current to the output. They ran in moderate inver
 offset gives a ratio error that moves with the current, and the 1 uA signal swings the loop current from
 1 to 3 uA. The loop devices and their 1/8 output copies are now W/L = 32/4 and the pmos mirror W/L = 32/4,
 all in weak inversion, where an offset only scales the current. Their cascodes are wider at the same
-current density. The worst of ten samples now reads -64.2 dB at typical, and the noise estimate moved
-from 0.100 to 0.095 fF.
+current density. The worst of ten samples now reads -64.2 dB at typical (converter bench, schematic core, signoff sim),
+and -66.7 dB on the extracted core in the sign-off run. The noise estimate moved from 0.100 to 0.095 fF.
 
 1.21 Layout rule errors while the core was drawn
 ------------------------------------------------

@@ -141,9 +141,9 @@ decision delay stayed between 1.06 and 2.74 ns and its kickback on vref under 2.
 calibrated codes, then with a 45% and a 55% clock on the codes of the 50% run (offset code 104, gain code
 3). The conv and rz window is one window inside phi1, so the gain should not follow the duty cycle. The
 runs of 2026-12-22 (schematic front end, extracted core, counted run with 20 ns steps) gave the densities
-below, against the ideal 0.9. The 50% run is the run of row density at typical, cin = +200 fF, in the
-sign-off run of the same tree, and the 45% and 55% runs were started by hand with the commands of
-benches/duty.sh.
+below, against the ideal 0.9. The 50% figure is the run of row density at typical, cin = +200 fF, which
+read the same 0.8906 in a sign-off run of this tree and in the fresh-clone run of .ci/run. The 45% and
+55% runs were started by hand, with the commands of benches/duty.sh and the codes of that run.
 
 .. list-table::
    :header-rows: 1

@@ -79,8 +79,10 @@ typical only, with 10 fixed-seed mismatch samples at each imbalance.
 The channel bench found offset code 104 and gain code 3 at typical, 97 and 6 at slow, and 113 and 1 at
 fast, from transistor-level runs of the front end and core with the integrator held at vref. The counted
 densities at cin = -200, 0 and +200 fF were 0.109, 0.500 and 0.891 at typical, 0.094, 0.500 and 0.906 at
-slow, and 0.109, 0.500 and 0.891 at fast. v(int) stays within 0.34 V of vref, and bit follows the sign of
-v(int) - vref in every counted cycle of the fast run at +200 fF (read from its waveform).
+slow, and 0.109, 0.500 and 0.891 at fast. In the waveforms of the same run (channel.txt of each counted
+run), bit follows the sign of v(int) - vref at every strobe of the 64 counted cycles and never changes
+between strobes, at all nine corner and input pairs, and v(int) stays between 0.566 and 1.235 V
+(fast, -200 and +200 fF), within the bound of the int_excursion row.
 
 The drawn core (doc/core_layout.png) is 242.5 um by 391.3 um. It is DRC clean in KLayout's deck and
 Magic's full rules and matches its schematic in LVS. Its extracted converter reads a THD of -80.6, -67.6
