@@ -202,6 +202,17 @@ opposite senses, as the sensor does, and the gain moves by under 0.1% between th
 The densities behind the gain and the residual also use a 50 ns step, because a 500 ns step moved each by
 about 0.001.
 
+1.26 Front-end drivers below ground
+-----------------------------------
+
+The com, comp and trim drivers pull each plate to ground with an NMOS on a full gate drive and to vref with
+an lvt PMOS whose source sits at vref, so at every delayed-phase edge the falling plate moves first and the
+rising one floats. comp and the trim plates reach -0.55 to -0.70 V for about 20 ns and the sense nodes
+-0.2 V (schematic, typical, slow and fast). NMOS pull-ups of W = 4 on the rising side held every node above
+-0.05 V, but drew a 7 pC pulse from vref inside the conv and rz window, which moved the offset search and
+gave a 12.5 fF residual in one mismatch sample of ten. That version was not kept, and the case stays open
+in signoff/pending.
+
 
 2. Verification choices
 =======================
