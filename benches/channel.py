@@ -10,19 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import measure  # noqa: E402
+from benches import model as model_bench  # noqa: E402
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
-from model import measure, trim  # noqa: E402
-from model.measure import MeasurementError  # noqa: E402
+from model import trim  # noqa: E402
 
 PERIOD = 1 / 51.2e3
 CIMB = 400e-15
 SETTLING_CYCLES = 8
 COUNTED_CYCLES = 64
-CALIBRATION_CYCLES = 5
 CORNERS = ("typical", "slow", "fast")
-GAIN_CODE_USED = 4
-OFFSET_CODES = (100, 108)
-CALIBRATION_INPUTS = (-200e-15, 200e-15)
 
 
 # ---------------------------------------------------------------- environment
@@ -55,14 +52,6 @@ def spice_number(text):
     return float(match.group(1)) * scale[match.group(2).lower()]
 
 
-def calibration_header(header):
-    """The corner's header at 27 C and 1.8 V, on the corner's own process, res and cap."""
-    if not re.search(r"^\.temp\s", header, re.MULTILINE) or not re.search(r"^\.param vdd=", header, re.MULTILINE):
-        raise BenchError("the header sets no .temp or vdd")
-    header = re.sub(r"^\.temp\s.*$", ".temp 27", header, flags=re.MULTILINE)
-    return re.sub(r"^\.param vdd=.*$", ".param vdd=1.8", header, flags=re.MULTILINE)
-
-
 # ---------------------------------------------------------------- decks
 
 def sources(vdd, vref, code, gain, cin, duty=0.5):
@@ -80,67 +69,6 @@ def sources(vdd, vref, code, gain, cin, duty=0.5):
     for bit in range(3):
         lines += [f"vgain{bit} gain{bit}_s 0 {vdd if gain >> bit & 1 else 0}", f"rgain{bit} gain{bit}_s gain{bit} 10k"]
     return lines
-
-
-def calibration_deck(header, netlist, vdd, vref, code, gain, inputs):
-    """Front end and core with int held at vref, one transient for each input, bit driven.
-
-    Bench phases stand in for clock_gen here: the windows are the same, and the run is three
-    times faster.
-    """
-    stop = CALIBRATION_CYCLES * PERIOD + 0.45 * PERIOD
-    bit_points = ["0 0"]
-    for cycle in range(1, CALIBRATION_CYCLES + 1):
-        level = vdd if cycle % 2 else 0
-        at = cycle * PERIOD + 0.25 * PERIOD
-        bit_points += [f"{at:.9g} {bit_points[-1].split()[1]}", f"{at + 5e-9:.9g} {level}"]
-    lines = [f"* channel calibration at code {code}, gain code {gain}", header,
-             f".include {netlist}", f".include {ROOT}/spice/channel.spice", f".include {ROOT}/benches/phases.spice"]
-    lines += sources(vdd, vref, code, gain, inputs[0])
-    lines += [
-        f"vreset reset_s 0 pwl(0 {vdd} {1.75 * PERIOD:.9g} {vdd} {1.75 * PERIOD + 5e-9:.9g} 0)",
-        "rreset reset_s reset 1k",
-        "vclear clear 0 0",
-        "vbit bit_s 0 pwl(" + " ".join(bit_points) + ")",
-        "rbit bit_s bit 1k",
-        "xphases phi1 phi1_n phi2 phi2_n phi1d phi1d_n phi2d phi2d_n strobe conv conv_n rz rz_n",
-        f"+ reset_int reset_int_n vdd 0 bench_phases high={vdd} release={2 * PERIOD:.9g}",
-        "xfront sense_p sense_n com in_p in_n vref ib_ca ib_gs",
-        "+ code0 code1 code2 code3 code4 code5 code6 gain0 gain1 gain2",
-        "+ phi1 phi1_n phi2 phi2_n phi1d phi1d_n phi2d phi2d_n reset vdd 0 front_end",
-        "xcore in_p in_n vref int bit conv conv_n rz rz_n reset_int reset_int_n ib_ca ib_gs vdd 0 core",
-        f"vhold int 0 {vref}",
-        ".control",
-    ]
-    for index, cin in enumerate(inputs):
-        if index:
-            lines += [f"alter c1 = {4e-12 + (cin + CIMB) / 2:.6g}", f"alter c2 = {4e-12 - (cin + CIMB) / 2:.6g}"]
-        lines += [f"tran 20n {stop:.9g} 0 500n"]
-        for cycle in (CALIBRATION_CYCLES - 2, CALIBRATION_CYCLES - 1):
-            start = cycle * PERIOD + 0.4 * PERIOD
-            lines += [f"meas tran q{index}_{cycle} integ i(vhold) from={start:.9g} to={start + PERIOD:.9g}"]
-            lines += [f"echo \"charge {index} {cycle} $&q{index}_{cycle}\""]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def calibration_densities(output, count):
-    """Densities that balance the integrator, one for each input of a calibration deck."""
-    charges = {}
-    for index, cycle, value in re.findall(r"^charge (\d+) (\d+) (\S+)", output, re.MULTILINE):
-        try:
-            charges[int(index), int(cycle)] = float(value)
-        except ValueError:
-            raise BenchError(f"calibration charge {index} {cycle} is {value!r}") from None
-    odd, even = CALIBRATION_CYCLES - 2, CALIBRATION_CYCLES - 1
-    if odd % 2 == 0:
-        odd, even = even, odd
-    densities = []
-    for index in range(count):
-        if (index, odd) not in charges or (index, even) not in charges:
-            raise BenchError(f"calibration run {index} measured no charge")
-        densities.append(trim.density_from_charges(charges[index, even], charges[index, odd]))
-    return densities
 
 
 def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform, duty=0.5):
@@ -184,8 +112,9 @@ def main():
     if fixed:
         code, gain = fixed
         print(f"codes given, no calibration: offset code {code}, gain code {gain}")
+        model = None
     else:
-        code, gain = calibrated_codes(env)
+        code, gain, model = model_bench.codes(env, workdir)
     print(f"offset_code = {code}")
     print(f"gain_code = {gain}")
 
@@ -208,6 +137,14 @@ def main():
     print(f"int_excursion_v = {measure.excursion(time, integrator, vref, start, stop):.5f}")
     print(f"supply_ua = {supply * 1e6:.4f}")
 
+    # the model on the same record
+    if model is not None:
+        model_bits = model.record(CIMB, code, gain, cin, settle=SETTLING_CYCLES, count=COUNTED_CYCLES)
+        model_density = measure.density(model_bits)
+        print("model bits " + "".join(str(b) for b in model_bits))
+        print(f"model density {model_density:.6f}")
+        print(f"model_difference = {abs(model_density - value):.6f}")
+
 
 def options():
     """Clock duty cycle and fixed codes of a run outside sign-off (make duty)."""
@@ -223,26 +160,5 @@ def options():
     return duty, (int(match.group(1)), int(match.group(2)))
 
 
-def calibrated_codes(env):
-    """Gain code at 27 C and 1.8 V on the corner's process, then the offset code at the corner."""
-    vdd, vref = env["vdd"], env["vref"]
-    deck = calibration_deck(calibration_header(env["header"]), env["netlist"], 1.8, vref,
-                            104, GAIN_CODE_USED, CALIBRATION_INPUTS)
-    low, high = calibration_densities(run_ngspice(deck, "gain_calibration", env["dir"]), 2)
-    gain = trim.gain_code(low, high, *CALIBRATION_INPUTS, GAIN_CODE_USED)
-    print(f"calibration at 27 C and 1.8 V, gain code {GAIN_CODE_USED}: densities {low:.4f} and {high:.4f} "
-          f"at cin -200 fF and +200 fF")
-
-    densities = []
-    for code in OFFSET_CODES:
-        deck = calibration_deck(env["header"], env["netlist"], vdd, vref, code, gain, (0.0,))
-        densities += calibration_densities(run_ngspice(deck, f"offset_calibration_{code}", env["dir"]), 1)
-    code = trim.offset_code(OFFSET_CODES[0], densities[0], OFFSET_CODES[1], densities[1])
-    print(f"calibration at the corner, gain code {gain}: densities {densities[0]:.4f} and {densities[1]:.4f} "
-          f"at codes {OFFSET_CODES[0]} and {OFFSET_CODES[1]}, cin 0")
-    print("codes from transistor-level block runs (front end and core, integrator held at vref)")
-    return code, gain
-
-
 if __name__ == "__main__":
-    guarded(main, "channel", (BenchError, MeasurementError, OSError))
+    guarded(main, "channel", model_bench.ERRORS)

@@ -14,8 +14,8 @@ from benches.netlist import NetlistError, opened  # noqa: E402
 from benches.stability import (AMPLIFIER_DIODE, PHI1, PHI1_RESET, PHI2, PHI2_RESET, charge_amp_context,  # noqa: E402
                                dc_paths, gain_stage_context)
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
-from model import noise  # noqa: E402
-from model.measure import MeasurementError  # noqa: E402
+from benches import input_noise  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
 
 
 def deck(header, netlist, copies_path):
@@ -93,7 +93,7 @@ def main():
         values[name] = float(found[0])
         print(f"{name} = {values[name]:.6g}")
 
-    parts = noise.input_referred(values["charge_amp_vrms"], values["gain_stage_vrms"],
+    parts = input_noise.input_referred(values["charge_amp_vrms"], values["gain_stage_vrms"],
                                  values["converter_arms"], max(values["push_arms"], values["pull_arms"]),
                                  vref=float(vref))
     for name, value in parts.items():

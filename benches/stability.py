@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches.netlist import NetlistError, gate_width, opened, opened_at_gates, subcircuits  # noqa: E402
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
-from model import measure  # noqa: E402
-from model.measure import MeasurementError  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
 
 CONVERTER_INPUTS = (0.5, 0.6, 0.7)
 

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.tools import guarded  # noqa: E402
-from model import measure  # noqa: E402
-from model.measure import MeasurementError  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.measure import MeasurementError  # noqa: E402
 
 FREQUENCY = 100.0
 PERIODS = 2

@@ -1,2 +1,2 @@
 # ---------------------------------------------------------------- __init__.py
-# Tusca measurement and trim arithmetic
+# Tusca real-number model, parameters and trim

@@ -3,7 +3,7 @@
 
 import math
 
-from model.measure import MeasurementError
+from benches.measure import MeasurementError
 
 CODE_MAX = 127
 CODE_MID = 64
@@ -46,9 +46,18 @@ def gain_code(density_low, density_high, cin_low, cin_high, code_used):
     """Gain code that brings the slope nearest to the ideal 1 / 500 fF, from two inputs at code_used."""
     if cin_high <= cin_low:
         raise MeasurementError("cin_high must exceed cin_low")
+    for density in (density_low, density_high):
+        if not 0 < density < 1:
+            raise MeasurementError(f"calibration density {density} lies outside 0 to 1, so the loop overloaded")
     slope = (density_high - density_low) / (cin_high - cin_low)
     if not slope > 0:
         raise MeasurementError(f"density must rise with cin, got {slope:.4g} per farad")
     relative = slope * 500e-15
     wanted = gain_factor(code_used) / relative
     return min(range(GAIN_CODES), key=lambda code: abs(gain_factor(code) - wanted))
+
+
+def gain_error(density_low, density_high, cin_low, cin_high, code_used, code):
+    """Relative slope error left at code, from two inputs measured at code_used."""
+    relative = (density_high - density_low) / (cin_high - cin_low) * 500e-15
+    return relative * gain_factor(code) / gain_factor(code_used) - 1

@@ -44,40 +44,6 @@ def test_spice_numbers():
         channel.spice_number("200ff")
 
 
-def test_calibration_header_moves_to_27_c_and_1v8():
-    header = channel.calibration_header(".temp -40\n.param vdd=1.62\n.param vref=0.9\n")
-    assert ".temp 27" in header and ".param vdd=1.8" in header and ".param vref=0.9" in header
-    with pytest.raises(channel.BenchError):
-        channel.calibration_header(".param vref=0.9\n")
-
-
-def calibration_output(values):
-    first, second = channel.CALIBRATION_CYCLES - 2, channel.CALIBRATION_CYCLES - 1
-    lines = []
-    for index, (pull, push) in enumerate(values):
-        charges = {first: pull, second: push} if first % 2 else {first: push, second: pull}
-        lines += [f"charge {index} {first} {charges[first]}", f"charge {index} {second} {charges[second]}"]
-    return "\n".join(lines) + "\n"
-
-
-def test_calibration_densities_from_charges():
-    # the pull window carries the input less one unit, the push window the input plus one
-    output = calibration_output([(-3e-12, 1e-12), (-1e-12, 3e-12)])
-    assert channel.calibration_densities(output, 2) == pytest.approx([0.25, 0.75])
-
-
-def test_missing_calibration_charge_fails():
-    output = calibration_output([(-3e-12, 1e-12)])
-    with pytest.raises(channel.BenchError, match="measured no charge"):
-        channel.calibration_densities(output, 2)
-
-
-def test_garbled_calibration_charge_fails():
-    output = calibration_output([(-3e-12, 1e-12)]).replace("1e-12", "1e-1x2")
-    with pytest.raises(channel.BenchError):
-        channel.calibration_densities(output, 1)
-
-
 def test_options_default_to_half_duty_and_calibration(monkeypatch):
     monkeypatch.delenv("TUSCA_CLOCK_DUTY", raising=False)
     monkeypatch.delenv("TUSCA_CODES", raising=False)

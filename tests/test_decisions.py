@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import decisions
-from model.measure import MeasurementError
+from benches.measure import MeasurementError
 
 SUPPLY = 1.8
 PERIOD = 200e-9

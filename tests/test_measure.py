@@ -6,8 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasurementError
+from benches import measure
+from benches.measure import MeasurementError
 
 PERIOD = 1 / 51.2e3
 

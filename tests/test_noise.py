@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from model import noise
-from model.measure import MeasurementError
+from benches import input_noise as noise
+from benches.measure import MeasurementError
 
 
 def test_sampling_keeps_one_band_in_256():

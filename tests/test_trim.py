@@ -4,7 +4,7 @@
 import pytest
 
 from model import trim
-from model.measure import MeasurementError
+from benches.measure import MeasurementError
 
 
 def line(code, offset_ff=400.0, gain=1.0):

@@ -1,9 +1,9 @@
-# ---------------------------------------------------------------- noise.py
+# ---------------------------------------------------------------- input_noise.py
 # Input-referred noise of the channel from block noise
 
 import math
 
-from model.measure import MeasurementError
+from benches.measure import MeasurementError
 
 OVERSAMPLING = 256
 FEEDBACK_CAP = 2e-12
