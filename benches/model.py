@@ -121,6 +121,8 @@ def codes(env, workdir):
     error = trim.gain_error(low, high, *CALIBRATION_INPUTS, GAIN_START, gain)
     print(f"gain calibration on the model at 27 C and 1.8 V, offset code {offset}, gain code {GAIN_START}: "
           f"densities {low:.5f} and {high:.5f} at cin -200 and +200 fF over {CALIBRATION_CYCLES} cycles")
+    if min(low, high) == 0 or max(low, high) == 1:
+        print("a calibration point overloaded the loop, so the slope and its error below are bounds only")
     print(f"gain code {gain} leaves a slope error of {error * 100:.2f}% at 27 C and 1.8 V"
           + (", at the end of its range" if gain in (0, trim.GAIN_CODES - 1) else ""))
 

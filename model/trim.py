@@ -47,7 +47,7 @@ def gain_code(density_low, density_high, cin_low, cin_high, code_used):
     if cin_high <= cin_low:
         raise MeasurementError("cin_high must exceed cin_low")
     for density in (density_low, density_high):
-        if not 0 < density < 1:
+        if not 0 <= density <= 1:
             raise MeasurementError(f"calibration density {density} lies outside 0 to 1, so the loop overloaded")
     slope = (density_high - density_low) / (cin_high - cin_low)
     if not slope > 0:

@@ -166,7 +166,7 @@ def test_gain_code_swapped_inputs_fail():
         trim.gain_code(0.9, 0.1, -200e-15, 200e-15, 4)
 
 
-@pytest.mark.parametrize("low, high", [(-0.52, 0.46), (0.1, 1.0), (0.0, 0.9)])
+@pytest.mark.parametrize("low, high", [(-0.52, 0.46), (0.1, 1.02), (-0.01, 0.9)])
 def test_density_outside_0_to_1_fails(low, high):
     with pytest.raises(Exception, match="outside 0 to 1"):
         trim.gain_code(low, high, -200e-15, 200e-15, 4)
