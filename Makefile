@@ -5,7 +5,7 @@ CELLS   := charge_amp offset_trim gain_stage core comparator clock_gen
 NETDIR  := build/xschem
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: netlists test signoff channel check clean crossings duty
+.PHONY: netlists test signoff channel check clean crossings duty cosim
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -34,7 +34,7 @@ check: netlists layout
 	  start=$$(date +%s); signoff run signoff/$$config.toml || status=1; \
 	  echo "---------------------------------------------------------------- bench times, $$config"; \
 	  echo "signoff run took $$(( $$(date +%s) - start )) s"; \
-	  python3 benches/times.py build/signoff/$$config || status=1; \
+	  python3 benches/times.py build/signoff/$$config signoff/$$config.toml || status=1; \
 	done; exit $$status
 
 crossings: netlists layout
@@ -44,13 +44,17 @@ crossings: netlists layout
 duty: netlists layout
 	bash benches/duty.sh
 
+# The whole search takes hours: COSIM_CYCLES=45 stops after the first decisions.
+cosim: netlists layout
+	python3 benches/cosim.py $(if $(COSIM_CYCLES),--cycles $(COSIM_CYCLES))
+
 clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- layout
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout picture
+.PHONY: layout picture plots
 
 layout: build/layout/core.gds
 
@@ -62,3 +66,8 @@ build/layout/core.gds: layout/core.tcl $(NETDIR)/core.spice
 
 picture: build/layout/core.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< doc/core_layout.png
+
+# The curves read build/signoff/tusca; PLOTS_ARGS points them at other runs
+# (python3 doc/plots.py --help).
+plots: picture
+	python3 doc/plots.py $(PLOTS_ARGS)

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import measure  # noqa: E402
+from benches import breakpoints, measure  # noqa: E402
 from benches import model as model_bench  # noqa: E402
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
 from model import trim  # noqa: E402
@@ -71,7 +71,7 @@ def sources(vdd, vref, code, gain, cin, duty=0.5):
     return lines
 
 
-def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform, duty=0.5):
+def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform, spans, duty=0.5):
     total = SETTLING_CYCLES + COUNTED_CYCLES
     stop = (total + 1) * PERIOD
     clear_release = (SETTLING_CYCLES - 1) * PERIOD + 0.75 * PERIOD
@@ -83,18 +83,18 @@ def channel_deck(header, netlist, vdd, vref, code, gain, cin, waveform, duty=0.5
         "rreset reset_s reset 1k",
         f"vclear clear_s 0 pwl(0 {vdd} {clear_release:.9g} {vdd} {clear_release + 5e-9:.9g} 0)",
         "rclear clear_s clear 1k",
-        "* The default trapezoidal rule rings on the latch nodes, and the default charge",
-        "* tolerance exceeds a latch node's whole charge, so a latch can flip inside one",
-        "* long step. Gear integration with these tolerances and 20 ns steps matches",
-        "* runs held to 0.5 ns steps.",
-        ".option method=gear trtol=1 chgtol=1e-16",
+    ]
+    lines += breakpoints.source(spans)
+    lines += [
+        breakpoints.OPTIONS,
         "xdut vdd 0 vref clk reset clear sense_p sense_n com",
         "+ code0 code1 code2 code3 code4 code5 code6 gain0 gain1 gain2 bit channel",
         "cbit bit 0 20f",
         ".control",
-        "save v(bit) i(vdd) v(xdut.int)",
-        f"tran 20n {stop:.9g} 0 20n",
-        f"wrdata {waveform} v(bit) i(vdd) v(xdut.int)",
+        "save v(bit) i(vdd) v(xdut.int) v(xdut.strobe)",
+        f"tran 20n {stop:.9g} 0 {breakpoints.MAX_STEP:.3g}",
+        "rusage all",
+        f"wrdata {waveform} v(bit) i(vdd) v(xdut.int) v(xdut.strobe)",
         ".endc",
         ".end",
     ]
@@ -118,16 +118,23 @@ def main():
     print(f"offset_code = {code}")
     print(f"gain_code = {gain}")
 
+    # strobe timing at this corner
+    rise, fall = breakpoints.measure_strobe(env["header"], env["netlist"], vdd, vref, workdir)
+    spans = breakpoints.windows(rise, fall)
+    print(f"strobe delays {rise * 1e9:.2f} ns rising, {fall * 1e9:.2f} ns falling")
+
     # counted run
     waveform = workdir / "channel.txt"
-    deck = channel_deck(env["header"], env["netlist"], vdd, vref, code, gain, cin, waveform.name, duty)
+    deck = channel_deck(env["header"], env["netlist"], vdd, vref, code, gain, cin, waveform.name, spans, duty)
     run_ngspice(deck, "channel", workdir)
-    time, (bit, current, integrator) = measure.read_wrdata(waveform, 3)
+    time, (bit, current, integrator, strobe) = measure.read_wrdata(waveform, 4)
     first = (SETTLING_CYCLES + 1.75) * PERIOD
-    bits = measure.sample_bits(time, bit, first, PERIOD, COUNTED_CYCLES, vdd)
-    value = measure.density(bits)
     start = (SETTLING_CYCLES + 1) * PERIOD
     stop = start + COUNTED_CYCLES * PERIOD
+    edges = breakpoints.check_strobes(time, strobe, vdd, spans, start, stop)
+    print(f"{edges} strobe edges inside their breakpoint windows")
+    bits = measure.sample_bits(time, bit, first, PERIOD, COUNTED_CYCLES, vdd)
+    value = measure.density(bits)
     supply = -measure.average(time, current, start, stop)
     if duty != 0.5:
         print(f"clock duty cycle {duty:.3f}")
@@ -161,4 +168,4 @@ def options():
 
 
 if __name__ == "__main__":
-    guarded(main, "channel", model_bench.ERRORS)
+    guarded(main, "channel", model_bench.ERRORS + (breakpoints.TimingError,))

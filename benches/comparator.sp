@@ -2,13 +2,8 @@
 * ---------------------------------------------------------------- comparator.sp
 * Comparator strobed by clock_gen, bit loaded by core
 
-* With the default trapezoidal rule and tolerances, ngspice flips the latches
-* inside single long time steps (ringing, and a charge tolerance of 10 fC that
-* exceeds the charge of every latch node). Gear integration with these
-* tolerances, and steps of at most 20 ns so that the error estimate after a
-* quiet stretch still sees a fast edge, gives the decisions and delays of a
-* run held to 0.5 ns steps with reltol = 1e-4.
-.option method=gear trtol=1 chgtol=1e-16
+* benches/comparator.py adds the corner's header, the netlist, the simulator
+* options and the breakpoints at the strobe edges, which it times at the corner.
 
 .param period=19.53125u
 .param edge=5n
@@ -93,7 +88,7 @@ cw_bit      bit         0 20f
 * 19 periods: 17 counted decisions from 2 T on, and the strobe that ends the last.
 .control
 save v(bit) v(strobe) v(int) v(vref) i(vddc) v(vdd_comp)
-tran 20n 372.09375u 0 20n
+tran 20n 372.09375u 0 MAX_STEP
 wrdata comparator.txt v(bit) v(strobe) v(int) v(vref) i(vddc) v(vdd_comp)
 .endc
 .end

@@ -214,6 +214,30 @@ gave a 12.5 fF residual in one mismatch sample of ten. That version was not kept
 in signoff/pending.
 
 
+1.27 Channel runs too long for CI
+---------------------------------
+
+The counted channel run used Gear integration with trtol = 1, chgtol = 1e-16 and steps of at most 20 ns
+over all 73 cycles (note 1.23). It took about 20 minutes on one machine and more than 57 on another, so
+every channel run of a CI run on the slower machine was stopped at its 60-minute limit and four rows had
+no figure. Counting time points showed where the time went: of 2843 points a period, about 1000 fell in
+the microsecond after each clock edge and 880 in the quiet stretch, where the 20 ns limit and the 0.1 fC
+charge tolerance held every step short.
+
+Three settings were tried on the comparator bench (19 periods, 17 decisions) at each corner. A cluster
+of breakpoints every 0.5 ns over the whole strobe range with default tolerances gave 3 wrong decisions,
+because each breakpoint restarts the step at a tenth of its spacing and the latch still got steps longer
+than its regeneration time. Narrow clusters at the measured strobe edge with default tolerances were 3
+times cheaper in iterations but failed in two ways: a +5 mV decision went wrong at fast with steps of
+0.1 ns at the strobe, because the 10 fC charge tolerance leaves small preamplifier nodes uncontrolled
+before it, and the slow corner's strobe wandered by 18 ns from period to period, because nothing held
+the delay chain's slow ramps. The settings kept are Gear with chgtol = 1e-15, steps of up to 1 us, and
+breakpoints every 0.25 ns from 5 ns before to 12 ns after the rising strobe and from 3 ns before to 6 ns
+after the falling strobe, with a 2 ns grid from the falling clk edge to the decision. The strobe delays
+come from a short run of clock_gen and one comparator at the run's own corner, and each bench checks that
+every strobe edge of its run fell inside its window. The comparisons are in the verification document.
+
+
 2. Verification choices
 =======================
 

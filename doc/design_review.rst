@@ -263,3 +263,45 @@ clock_gen with the core extracted from its layout, unless the case says otherwis
      - None yet. Opening the conv and rz window 1 to 2 us later in phi1 would remove most of the front end's
        part.
      - Row density at slow.
+
+5. Findings on the whole channel in CI
+======================================
+
+The cases below came from a CI run of the whole channel on a second 8-core machine and from the reading
+of its figures that followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The counted channel run, with Gear, trtol = 1, chgtol = 1e-16 and 20 ns steps over all 73 cycles,
+       took more than 57 CPU-minutes on the second machine, so every channel run was stopped at its
+       60-minute limit and rows density, density_typical, int_excursion and supply_current had no figure.
+       The sign-off run took 7616 s, the offset bench 9849 s and the comparator bench up to 872 s a corner,
+       and the bench-time table under-reported stopped runs.
+     - serious
+     - Gear with chgtol = 1e-15, steps of up to 1 us, and breakpoints every 0.25 ns around both strobe
+       edges with a 2 ns grid up to the decision, placed from the strobe delays of a short clock_gen run at
+       the run's corner (design note 1.27). The bench-time table times each run from its command file to
+       its last file and counts a run that printed no figures as stopped, at its bench's limit.
+     - Row comparator_decisions (comparator bench on the same settings, every corner), the channel
+       comparisons in the verification document, and the bench times that CI prints.
+   * - 2
+     - At every phi1d and phi2d edge comp and the trim plates reach -0.55 to -0.70 V and the sense nodes
+       -0.2 V for about 20 ns, at every corner, so NMOS drain junctions conduct.
+     - serious
+     - Not fixed. One attempt is recorded in design note 1.26.
+     - Listed in signoff/pending (front_end_edges). The project row on the lowest and highest front-end
+       node voltages is not built yet.
+   * - 3
+     - At the fast, hot, 1.62 V crossing the stability bench reads the reference loop at 113 dB and
+       -107 deg at 1 Hz and -180 deg below 0.1 Hz, while the loop regulates in a transient.
+     - minor (bench or circuit not yet known)
+     - Not investigated yet.
+     - Listed in signoff/pending (crossing_reference_loop).

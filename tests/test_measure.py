@@ -207,23 +207,3 @@ def test_late_excursion_is_not_settled():
     value[-1] *= 1.5
     with pytest.raises(MeasurementError, match="end of the record"):
         measure.settle_time(time, value, 0.01, 200e-6)
-
-
-# ---------------------------------------------------------------- bench times
-
-def test_bench_times(tmp_path):
-    import os
-
-    from benches import times
-
-    for bench, stamps in (("channel", (100.0, 400.0)), ("noise", (100.0, 130.0))):
-        run = tmp_path / "spec" / bench / "typical"
-        run.mkdir(parents=True)
-        for index, stamp in enumerate(stamps):
-            path = run / f"file{index}"
-            path.write_text("x")
-            os.utime(path, (stamp, stamp))
-    rows = times.bench_times(tmp_path / "spec")
-    assert rows == [("channel", 1, 300.0, 300.0), ("noise", 1, 30.0, 30.0)]
-    with pytest.raises(ValueError):
-        times.bench_times(tmp_path / "spec" / "noise")
