@@ -19,9 +19,10 @@ FALL_WINDOW = (3e-9, 6e-9)
 # a small imbalance gives the error estimate nothing to see. Breakpoints hold
 # the step to 0.25 ns from 5 ns before to 12 ns after the rising strobe, where
 # the comparator decides, and from 3 ns before to 6 ns after the falling strobe,
-# where its output latch holds bit while the comparator resets. A 2 ns grid from
-# the falling clk edge up to the decision keeps the strobe delay chain on time;
-# without it the slow corner's strobe wandered by 18 ns.
+# where its output latch holds bit while the comparator resets. A 2 ns grid
+# after each clk edge keeps the delay chains and the phase flip-flops of
+# clock_gen on time. Without it the slow corner's strobe wandered by 18 ns, and
+# at fast the run flip-flop flipped at a phi1 edge and reset the integrator.
 OPTIONS = ".option method=gear chgtol=1e-15"
 MAX_STEP = 1e-6
 
@@ -114,16 +115,18 @@ def measure_strobe(header, netlist, vdd, vref, workdir):
 def windows(rise, fall, rise_window=RISE_WINDOW, fall_window=FALL_WINDOW):
     """(first, last, spacing) spans within one period from a falling clk edge.
 
-    The delay grid runs from the falling clk edge to the decision, and the fine spans cover
-    both strobe edges.
+    A delay grid follows each clk edge for as long as the falling edge takes to the decision,
+    and the fine spans cover both strobe edges.
     """
     if not GRID + rise_window[0] < rise < PERIOD / 2 - rise_window[1] or not 0 < fall < PERIOD / 2 - fall_window[1]:
         raise TimingError(f"strobe delays {rise * 1e9:.1f} and {fall * 1e9:.1f} ns outside half a period")
     start = rise - rise_window[0]
     grid_start = start - GRID * int((start - GRID) / GRID)
+    fall_stop = PERIOD / 2 + fall + fall_window[1]
     return [(grid_start, start - GRID, GRID),
             (start, rise + rise_window[1], SPACING),
-            (PERIOD / 2 + fall - fall_window[0], PERIOD / 2 + fall + fall_window[1], SPACING)]
+            (PERIOD / 2 + fall - fall_window[0], fall_stop, SPACING),
+            (fall_stop + GRID, PERIOD / 2 + rise + rise_window[1], GRID)]
 
 
 def source(spans, name="break"):
@@ -153,8 +156,8 @@ def source(spans, name="break"):
 
 def check_strobes(time, strobe, vdd, spans, first, last):
     """Fail unless every strobe edge from first to last lies inside its breakpoint window."""
-    edges = [(edge, spans[-2]) for edge in crossings(time, strobe, vdd / 2, True)]
-    edges += [(edge, spans[-1]) for edge in crossings(time, strobe, vdd / 2, False)]
+    edges = [(edge, spans[1]) for edge in crossings(time, strobe, vdd / 2, True)]
+    edges += [(edge, spans[2]) for edge in crossings(time, strobe, vdd / 2, False)]
     checked = 0
     for edge, (start, stop, _) in edges:
         if not first <= edge <= last:

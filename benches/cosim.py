@@ -16,10 +16,12 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import channel, measure  # noqa: E402
+from benches import breakpoints, channel, measure  # noqa: E402
 from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
 from model import trim  # noqa: E402
 from model.simulate import TRIM_SAR, Model, SimulationError, compile_bench  # noqa: E402
@@ -38,7 +40,7 @@ CODE_BITS = trim.CODE_MAX.bit_length()
 HEARTBEAT = 32
 POLL_SECONDS = 5
 TIMEOUT_SECONDS_PER_CYCLE = 40
-ERRORS = (BenchError, measure.MeasurementError, SimulationError, OSError, ValueError)
+ERRORS = (BenchError, breakpoints.TimingError, measure.MeasurementError, SimulationError, OSError, ValueError)
 
 
 # ---------------------------------------------------------------- trim_sar
@@ -128,21 +130,10 @@ class Progress:
 
 # ---------------------------------------------------------------- deck
 
-def solver():
-    """Option lines and tran arguments of the channel bench, read from its own deck."""
-    text = channel.channel_deck("", "netlist.spice", 1.8, 0.9, trim.CODE_MID, GAIN, CIN, "unused.txt")
-    options = [line for line in text.splitlines() if re.match(r"\.options?\s", line, re.IGNORECASE)]
-    tran = re.findall(r"^tran\s+(\S+)\s+\S+(.*)$", text, re.MULTILINE)
-    if not options or len(tran) != 1:
-        raise BenchError("the channel deck no longer has .option lines and one tran line")
-    return options, tran[0]
-
-
-def cosim_deck(env, image, waveform, cycles):
+def cosim_deck(env, image, waveform, cycles, spans):
     vdd = env["vdd"]
     release = RESET_PERIODS * PERIOD
     stop = (RESET_PERIODS + cycles) * PERIOD
-    options, (step, rest) = solver()
 
     # fixed sources less the code
     fixed = channel.sources(vdd, env["vref"], trim.CODE_MID, GAIN, CIN)
@@ -159,7 +150,8 @@ def cosim_deck(env, image, waveform, cycles):
         f"vreset reset_s 0 pwl(0 {vdd} {release:.9g} {vdd} {release + 5e-9:.9g} 0)",
         "rreset reset_s reset 1k",
         "rclear clear_s clear 1k",
-        *options,
+        *breakpoints.source(spans),
+        breakpoints.OPTIONS,
         "",
         "* trim_sar",
         "* The bridges hold code and clear at 0 in the operating point and for the first",
@@ -175,9 +167,10 @@ def cosim_deck(env, image, waveform, cycles):
         "+ code0 code1 code2 code3 code4 code5 code6 gain0 gain1 gain2 bit channel",
         "cbit bit 0 20f",
         ".control",
-        "save v(bit) v(xdut.int)",
-        f"tran {step} {stop:.9g}{rest}",
-        f"wrdata {waveform} v(bit) v(xdut.int)",
+        "set wr_singlescale",
+        "save v(bit) v(xdut.int) v(xdut.strobe)",
+        f"tran 20n {stop:.9g} 0 {breakpoints.MAX_STEP:.3g}",
+        f"wrdata {waveform} v(bit) v(xdut.int) v(xdut.strobe)",
         ".endc",
         ".end",
     ]
@@ -209,13 +202,30 @@ def follow(path, progress, run):
         time.sleep(POLL_SECONDS)
 
 
-def check_waveform(path, progress, vdd, vref):
-    """The channel's bit at each edge against the decision that trim_sar read there."""
+def read_waveform(path):
+    """Time, v(bit), v(int) and v(strobe) from a wrdata file with one scale column."""
+    # The whole search writes about four million rows, so numpy reads them in place of read_wrdata.
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 2:
+        raise measure.MeasurementError(f"{path}: expected rows of time, v(bit), v(int) and v(strobe)")
+    if not np.all(np.diff(data[:, 0]) >= 0):
+        raise measure.MeasurementError(f"{path}: the scale is not monotonic")
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+
+
+def check_waveform(path, progress, vdd, vref, spans):
+    """Strobe edges inside their breakpoint windows, and the channel's bit at each edge against the
+    decision that trim_sar read there."""
     edges = progress.edges
     if not edges:
         raise BenchError("trim_sar logged no edge after reset")
-    times, (bit, integrator) = measure.read_wrdata(path, 2)
+    times, bit, integrator, strobe = read_waveform(path)
     first = (math.ceil(RESET_PERIODS - 0.5) + 0.5) * PERIOD
+    count = breakpoints.check_strobes(times, strobe, vdd, spans, first, times[-1])
+    print(f"{count} strobe edges inside their breakpoint windows")
     sampled = measure.sample_bits(times, bit, first, PERIOD, len(edges), vdd)
     differ = [cycle for (cycle, decision, *_), level in zip(edges, sampled) if decision != level]
     if differ:
@@ -239,12 +249,17 @@ def bench(cycles):
     model_code, _ = model.search(CIMB, GAIN)
     print(f"model code {model_code}, from {MODEL_PARAMETERS.relative_to(ROOT)}", flush=True)
 
+    # strobe timing at this corner
+    rise, fall = breakpoints.measure_strobe(env["header"], env["netlist"], env["vdd"], env["vref"], workdir)
+    spans = breakpoints.windows(rise, fall)
+    print(f"strobe delays {rise * 1e9:.2f} ns rising, {fall * 1e9:.2f} ns falling", flush=True)
+
     # co-simulated run
     image = compile_bench(workdir, "trim_sar_cosim", (WRAPPER, TRIM_SAR))
     waveform = workdir / "cosim.txt"
     edge_log = workdir / "trim_sar.txt"
     edge_log.unlink(missing_ok=True)
-    deck = cosim_deck(env, image.name, waveform.name, cycles)
+    deck = cosim_deck(env, image.name, waveform.name, cycles, spans)
     print(f"transistor channel at the typical corner, cimb {CIMB * 1e15:+.0f} fF, cin 0, gain code {GAIN}, "
           f"{cycles} cycles after reset, done due at cycle {search_cycles(parameters)}", flush=True)
     progress = Progress(parameters)
@@ -255,7 +270,7 @@ def bench(cycles):
         run.result()
     wall, cpu = time.monotonic() - wall, children_cpu() - cpu
     progress.partial()
-    check_waveform(waveform, progress, env["vdd"], env["vref"])
+    check_waveform(waveform, progress, env["vdd"], env["vref"], spans)
     if progress.disagreements:
         raise BenchError(f"the count does not explain the choice of code bits {progress.disagreements}")
 

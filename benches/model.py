@@ -130,7 +130,8 @@ def codes(env, workdir):
     offset, cycles = model.search(CIMB, gain)
     residual = (CIMB - (offset - trim.CODE_MID) * corner["trim_step"]) * 1e15
     print(f"trim_sar on the model at the corner, gain code {gain}: offset code {offset} after {cycles} cycles, "
-          f"residual {residual:.2f} fF of the {CIMB * 1e15:.0f} fF imbalance")
+          f"{residual:.2f} fF of the {CIMB * 1e15:.0f} fF imbalance left by the trim array, the model's own "
+          "offset not included")
     if offset in (0, trim.CODE_MAX):
         print(f"offset code {offset} is an end code and leaves {residual:.2f} fF")
     return offset, gain, model

@@ -174,3 +174,97 @@ wrong decision at typical and slow, and runs held to 0.1 ns steps decided the fi
 which is where they were stopped. A planted offset of the input pair (0.5 um against 0.42 um) gave four
 wrong decisions, so the bench sees an offset of a few tens of millivolts. These runs were made by hand
 with the comparator deck's own netlist and are not repeated in CI.
+
+The settings have since changed for run time (section 4). The figures of this section were made with the
+settings named here.
+
+4. Run time of the channel and comparator benches
+=================================================
+
+The counted channel run and the comparator bench now use Gear integration with chgtol = 1e-15, steps of
+up to 1 us, and breakpoints from a PWL source on an otherwise unconnected node (benches/breakpoints.py).
+Its corners fall every 0.25 ns from 5 ns before to 12 ns after the rising strobe and from 3 ns before to 6
+ns after the falling strobe, with a 2 ns grid from the falling clk edge up to the decision. The strobe
+delays come from a 5-period run of clock_gen driving one comparator at the run's own corner (156.7, 193.9
+and 125.5 ns to the rising strobe at typical, slow and fast), and each bench checks that every strobe edge
+of its run falls inside its window. The settings that came before were Gear with trtol = 1, chgtol = 1e-16
+and steps of at most 20 ns.
+
+The comparator bench was run at each corner with ``signoff sim signoff/tusca.toml comparator --corner
+CORNER`` (schematic comparator and clock_gen, extracted core). Every run decided all 17 steps correctly,
+with the decisions of the runs on the earlier settings, and at typical with the decisions of a run held to
+0.5 ns steps with reltol = 1e-4 (the deck of the earlier settings with ``tran 0.5n ... 0 0.5n``, run by
+hand). The times below were taken with three to six other runs beside each on the same 8-core machine, so
+they compare only roughly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Newton iterations
+     - Wall time
+     - Wrong decisions
+   * - Earlier settings, typical
+     - 170,898
+     - 243 s
+     - 0
+   * - Held to 0.5 ns steps, typical
+     - not printed
+     - 1855 s
+     - 0
+   * - New settings, typical
+     - 75,448
+     - 99 s
+     - 0
+   * - New settings, slow
+     - 81,777
+     - 102 s
+     - 0
+   * - New settings, fast
+     - 69,704
+     - 87 s
+     - 0
+
+The counted channel run was compared on one record at typical and one at fast (cin = +200 fF, codes fixed
+at 104 and 3, and 113 and 1, by ``TUSCA_CODES=... signoff sim signoff/tusca.toml channel --corner CORNER
+--at cin=200f``). The two runs of each pair ran side by side with other runs on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - Settings
+     - Counted run
+     - Density
+     - int_excursion_v
+   * - typical
+     - earlier
+     - 1485 s
+     - 0.8906
+     - 0.2660 V
+   * - typical
+     - new
+     - 597 s
+     - 0.8906
+     - 0.2591 V
+   * - fast
+     - earlier
+     - 1368 s
+     - 0.8906
+     - 0.3351 V
+   * - fast
+     - new
+     - 496 s
+     - 0.9063
+     - 0.3403 V
+
+The new settings are about 2.5 times faster, short of the quarter of the earlier time that was the aim,
+and their decisions are not those of the earlier settings. At typical the first 21 decisions are equal,
+and by then v(int) at the strobes differs by up to 16 mV between the two runs, after which the single 0 of
+each group falls a cycle earlier or later. At fast the records part at cycle 4, where v(int) sat 0.07 mV
+below vref at the strobe in the new run. The comparator decided 1 there against the sign, which is below
+the 5 mV that decisions are held to, and the DAC gave no pulse in the following window while bit stayed
+high. The same happened at cycles 8 and 26, and the density read one count of 64 more. On the earlier
+settings every decision of both records followed the sign of v(int) - vref, whose smallest value at a strobe
+was 1.0 mV. The cause of the missing pulse after an undecided latch has not been found, and the repair
+stays in signoff/pending (channel_run_time) with its three attempts.

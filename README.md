@@ -38,6 +38,7 @@ The cells are listed in the table below.
 | comparator | StrongARM latch with NOR output latch | xschem/comparator.sch |
 | clock_gen | non-overlapping phases, delayed copies, windows and integrator reset | xschem/clock_gen.sch |
 | channel | top level | spice/channel.spice |
+| trim_sar | successive-approximation offset trim search, synthesisable | rtl/trim_sar.sv |
 
 ## 2. Results
 
@@ -106,18 +107,22 @@ The commands below do all the set-up and the work.
 | `make picture` | draws doc/core_layout.png from the layout with KLayout's Python module |
 | `make crossings` | runs each block's shortest bench at the four crossing corners of benches/crossings.toml (outside CI, about 10 minutes) |
 | `make duty` | runs the channel at typical and cin = +200 fF with a 50%, 45% and 55% clock (outside CI, about an hour) |
+| `make plots` | draws the datasheet's curves (doc/density.png, doc/spectrum.png, doc/converter_thd.png) from build/signoff/tusca and the model, and the layout picture; needs matplotlib |
+| `make cosim` | one co-simulated run of trim_sar in Icarus through d_cosim with the transistor channel at typical and cimb = +400 fF (outside CI, many hours; COSIM_CYCLES=N stops it early) |
 | `bash .ci/run` | installs what the project uses, builds every netlist and the layout, runs the pytest tests, then `signoff run` whole on signoff/tusca.toml and signoff/tusca_core.toml, and prints signoff/pending and each bench's time |
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It judges
 what the project has built and builds nothing itself. Only a run whose last line is SIGNOFF PASS is signed
 off. While rows stand in signoff/pending the last line is SIGNOFF OPEN.
 
-It also uses ngspice 45, xschem, Magic, Netgen and KLayout, the sky130A kit under $PDK_ROOT, GNU make,
-Python 3 with NumPy, and pytest from PyPI.
+It also uses ngspice 45, xschem, Magic, Netgen and KLayout, Icarus Verilog, Yosys with OpenROAD and the
+OpenROAD flow scripts under $FLOW_HOME, the sky130A kit under $PDK_ROOT, GNU make, Python 3 with NumPy,
+and pytest from PyPI (matplotlib for `make plots` only).
 
-The counted channel run uses Gear integration with tight charge tolerance and steps of at most 20 ns,
-because ngspice's defaults let a latch flip inside one long step (doc/design_notes.rst, note 1.23). Each
-counted run takes about 20 minutes, and the whole of `bash .ci/run` about an hour on 8 cores.
+The counted channel run and the comparator bench use Gear integration with a 1 fC charge tolerance,
+steps of up to 1 us, and breakpoints every 0.25 ns around both strobe edges, whose delays a short run of
+clock_gen measures at each corner (doc/design_notes.rst, note 1.27). Each counted channel run takes about
+10 minutes on one core.
 
 ## 4. Tree
 
@@ -125,9 +130,11 @@ counted run takes about 20 minutes, and the whole of `bash .ci/run` about an hou
 |---|---|
 | xschem/ | one schematic and symbol a cell, and the xschemrc that adds the kit |
 | spice/ | channel.spice, the hand-written top level with the front_end subcircuit |
-| benches/ | the ngspice decks and command benches, named as the benches of signoff/tusca.toml |
+| benches/ | the ngspice decks and command benches, named as the benches of signoff/tusca.toml, with the measurements they make (spectra of the converter, densities, decisions, noise) |
 | layout/ | core.tcl, the Magic script of the drawn core, and picture.py for its plot |
-| model/ | measurement, trim and noise arithmetic in Python (the real-number model will join it) |
+| model/ | the real-number SystemVerilog model of the channel, its parameter extraction, spectrum and trim procedure in Python |
+| rtl/ | trim_sar, the offset trim search |
+| flow/ | the OpenROAD flow settings, constraints and script of trim_sar |
 | signoff/ | tusca.toml and tusca_core.toml, the copies of their locked limits, and pending |
-| doc/ | design review table, design notes, runs made outside CI, the layout plot |
-| tests/ | pytest tests, planted faults in tests/faults/, cases in tests/cases/ |
+| doc/ | datasheet, design review table, design notes, runs made outside CI, the plots and their script |
+| tests/ | pytest tests, planted faults in tests/faults/, model parameter sets in tests/cases/, logic testbenches in tests/logic/ |
