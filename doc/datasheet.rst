@@ -160,7 +160,152 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 5. Electrical characteristics
 =============================
 
-@ELECTRICAL@
+The figures below come from the sign-off run of 2026-12-22 (``bash .ci/run`` in a fresh clone, ``signoff
+run signoff/tusca.toml``). The front end, comparator and clock_gen are simulated from their schematics with
+junction areas and estimated wire loads, and the core (converter and current DAC) from its extracted
+layout. SNDR comes from the real-number model with parameters from block runs at each corner. Each entry
+is the worst figure at the corner, and rows with mismatch run at typical with 10 fixed-seed samples at each
+imbalance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Typical
+     - Slow
+     - Fast
+     - Limit
+     - Source
+   * - Density error against 0.5 + cin / 500 fF
+     - cin = -200, 0, +200 fF, 64 cycles, after trim
+     - 0.0094
+     - 0.0063
+     - 0.0094
+     - at most 0.04
+     - schematic, extracted core
+   * - SNDR
+     - -1 dBFS tone at 23 Hz, 100 Hz band, 65536 cycles
+     - 65.1 dB
+     - 63.3 dB
+     - 63.1 dB
+     - at least 56 dB
+     - model
+   * - Model against transistors
+     - density difference on the records above
+     - 0.0156
+     - 0
+     - 0.0156
+     - at most 0.03
+     - model and schematic
+   * - Converter THD
+     - 0.4 Vpp differential, 100 Hz
+     - -80.6 dB
+     - -67.6 dB
+     - -68.9 dB
+     - at most -60 dB
+     - extracted
+   * - Converter THD with mismatch
+     - 10 samples
+     - -66.7 dB
+     -
+     -
+     - at most -60 dB
+     - extracted
+   * - Residual offset after trim
+     - cimb = +/-400 fF, 10 samples each
+     - 5.96 fF
+     -
+     -
+     - at most 10 fF
+     - schematic
+   * - Offset before trim
+     - cimb = +/-400 fF, 10 samples each
+     - -418.9 to 427.1 fF
+     -
+     -
+     - reported
+     - schematic
+   * - Gain change between trim codes
+     - codes of +400 and -400 fF, same draw
+     - 0.063%
+     -
+     -
+     - at most 0.5%
+     - schematic
+   * - Input-referred noise
+     - 100 Hz, estimate from .noise
+     - 0.098 fF rms
+     - 0.090 fF rms
+     - 0.108 fF rms
+     - at most 0.12 fF rms
+     - schematic, extracted core
+   * - Supply current
+     - cin = 0
+     - 22.98 uA
+     - 20.55 uA
+     - 26.76 uA
+     - at most 34 uA (typical)
+     - schematic, extracted core
+   * - Integrator excursion
+     - largest abs(v(int) - vref), cin = -200, 0, +200 fF
+     - 0.265 V
+     - 0.221 V
+     - 0.334 V
+     - at most 0.384 V
+     - schematic, extracted core
+   * - Bias start-up
+     - 10 us supply ramp, every bias within 1%
+     - 10.9 us
+     - 10.8 us
+     - 10.8 us
+     - at most 200 us
+     - schematic, extracted core
+   * - Phase margin, charge amplifier
+     -
+     - 89.3 deg
+     - 89.8 deg
+     - 89.1 deg
+     - at least 60 deg
+     - schematic
+   * - Phase margin, gain stage
+     -
+     - 88.8 deg
+     - 88.5 deg
+     - 89.0 deg
+     - at least 60 deg
+     - schematic
+   * - Phase margin, common-mode loops
+     -
+     - 76.0 deg
+     - 76.4 deg
+     - 75.3 deg
+     - at least 45 deg
+     - schematic
+   * - Phase margin, converter input loops
+     -
+     - 71.4 deg
+     - 71.0 deg
+     - 71.9 deg
+     - at least 45 deg
+     - extracted
+   * - Phase margin, reference loop
+     -
+     - 59.3 deg
+     - 61.4 deg
+     - 57.4 deg
+     - at least 45 deg
+     - extracted
+   * - Comparator decisions
+     - +/-5 mV to +/-0.2 V, after either prior decision
+     - 0 wrong
+     - 0 wrong
+     - 0 wrong
+     - 0 wrong
+     - schematic, extracted core
+
+The supply current at slow and fast is printed by the channel bench and is not a row of the
+specification, which holds it at typical.
 
 6. Trim procedure and timing
 ============================
@@ -176,7 +321,37 @@ The gain code is not searched on chip. A Python procedure (model/trim.py) comput
 densities at cin = -200 and +200 fF at 27 C and 1.8 V on each process corner, and the code is then held over
 temperature and supply.
 
-@CODES@
+The codes that the model bench reached at each corner are below (model, parameters from block runs of
+the schematic front end and the extracted core at the corner, sign-off run of section 5). The gain code
+comes from the model at 27 C and 1.8 V on the corner's process, and the offset code from trim_sar on the
+model at the corner with cimb = +400 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain code
+     - Slope error left
+     - Offset code
+     - Trim step
+   * - typical
+     - 3
+     - -0.62%
+     - 104
+     - 9.99 fF
+   * - slow
+     - 6
+     - +0.27%
+     - 97
+     - 12.04 fF
+   * - fast
+     - 1
+     - -0.12%
+     - 113
+     - 8.22 fF
+
+The trim step is the model's, from the front-end runs. It follows the MIM capacitance of the trim cells
+against the off-chip sensor, which is why it is larger at slow (capacitors high) and smaller at fast.
 
 7. Clock duty-cycle sensitivity
 ===============================
@@ -205,7 +380,30 @@ verification document, section 2).
 8. Logic implementation
 =======================
 
-@LOGIC@
+trim_sar is synthesised, placed and routed by the kit's stock OpenROAD flow on sky130hd (flow/, bench
+flow of the same sign-off run), timed on the ss_n40C_1v60 and ff_100C_1v95 libraries with a 5% derate
+against the real 51.2 kHz clock. Its bench around the model (bench logic) runs 20 cases on the
+parameters of each corner, and a reset test in Icarus checks that no output is unknown after reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells (standard cells, with taps and fill excluded from the area)
+     - 264 (2232 um2)
+   * - Die area
+     - 5057 um2
+   * - Worst setup slack
+     - 9460.7 ns
+   * - Worst hold slack
+     - 0.302 ns
+   * - Routing, DRC, antenna and electrical violations
+     - 0
+   * - Failing cases of the logic bench
+     - 0 of 60
+   * - Outputs unknown after reset
+     - 0
 
 9. Layout and area
 ==================
@@ -220,9 +418,43 @@ clock_gen are not drawn yet and are simulated from their schematics with estimat
 10. Curves
 ==========
 
-@CURVES@
+Each curve below is drawn by ``make plots`` (doc/plots.py) from the sign-off run of section 5 and from the
+model with the parameter files of tests/cases/.
+
+Density against cin at the three corners, with the model as lines (1024 cycles) and the transistor records
+as points (64 cycles, schematic front end and extracted core):
+
+.. image:: density.png
+
+The model's output spectrum at the worst corner (fast, -1 dBFS, 65536 cycles, Hann window):
+
+.. image:: spectrum.png
+
+The extracted converter's harmonics at the slow corner, its worst:
+
+.. image:: converter_thd.png
 
 11. Limits not met
 ==================
 
-@PENDING@
+Every row of the specification is met in the sign-off run of section 5. The items below stay open in
+signoff/pending, each with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - State
+   * - Run time of the channel bench
+     - The counted channel run is about 2.5 times faster than with the earlier simulator settings, with the
+       same decisions at typical and fast, where a quarter of the earlier time was the aim. Three attempts
+       are recorded. CI's bench runs take 194 CPU-minutes, inside the 240 that CI allows.
+   * - Front-end driver edges
+     - At every phi1d and phi2d edge comp and the trim plates reach -0.55 to -0.70 V and the sense nodes
+       -0.2 V for about 20 ns. One attempt at a fix moved the offset search and was not kept.
+   * - Reference loop at the fast, hot, 1.62 V crossing
+     - The stability bench reads -180 deg below 0.1 Hz there while the loop regulates in a transient. Not
+       investigated yet.
+   * - Start-up fault with the pull-up gate on vdd
+     - Listed miss: supply coupling through the drawn wiring starts the reference, so row startup_bias does
+       not catch it on the extracted core.

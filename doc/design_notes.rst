@@ -233,9 +233,13 @@ times cheaper in iterations but failed in two ways: a +5 mV decision went wrong 
 before it, and the slow corner's strobe wandered by 18 ns from period to period, because nothing held
 the delay chain's slow ramps. The settings kept are Gear with chgtol = 1e-15, steps of up to 1 us, and
 breakpoints every 0.25 ns from 5 ns before to 12 ns after the rising strobe and from 3 ns before to 6 ns
-after the falling strobe, with a 2 ns grid from the falling clk edge to the decision. The strobe delays
-come from a short run of clock_gen and one comparator at the run's own corner, and each bench checks that
-every strobe edge of its run fell inside its window. The comparisons are in the verification document.
+after the falling strobe, with a 2 ns grid after each clk edge for as long as the falling edge takes to the
+decision. The strobe delays come from a short run of clock_gen and one comparator at the run's own corner,
+and each bench checks that every strobe edge of its run fell inside its window. A first version had the
+grid after the falling edge only, and at fast the run flip-flop of clock_gen flipped at a phi1 edge and
+reset the integrator in a few cycles of each record, which row model_agreement caught (0.031 at cin =
+-200 fF). The runs are about 2.5 times faster, not the 4 that CI on a slower machine needs for margin.
+The comparisons are in the verification document.
 
 
 2. Verification choices

@@ -1,9 +1,9 @@
 .. ---------------------------------------------------------------- design_review.rst
 .. Tusca design review table
 
-==================
+===================
 Tusca design review
-==================
+===================
 
 1. Scope
 ========
@@ -287,8 +287,9 @@ of its figures that followed.
        and the bench-time table under-reported stopped runs.
      - serious
      - Gear with chgtol = 1e-15, steps of up to 1 us, and breakpoints every 0.25 ns around both strobe
-       edges with a 2 ns grid up to the decision, placed from the strobe delays of a short clock_gen run at
-       the run's corner (design note 1.27). The bench-time table times each run from its command file to
+       edges with a 2 ns grid after each clk edge, placed from the strobe delays of a short clock_gen run
+       at the run's corner (design note 1.27). The runs are about 2.5 times faster, short of the 4 aimed
+       at, which stays listed (channel_run_time). The bench-time table times each run from its command file to
        its last file and counts a run that printed no figures as stopped, at its bench's limit.
      - Row comparator_decisions (comparator bench on the same settings, every corner), the channel
        comparisons in the verification document, and the bench times that CI prints.

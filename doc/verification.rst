@@ -184,11 +184,11 @@ settings named here.
 The counted channel run and the comparator bench now use Gear integration with chgtol = 1e-15, steps of
 up to 1 us, and breakpoints from a PWL source on an otherwise unconnected node (benches/breakpoints.py).
 Its corners fall every 0.25 ns from 5 ns before to 12 ns after the rising strobe and from 3 ns before to 6
-ns after the falling strobe, with a 2 ns grid from the falling clk edge up to the decision. The strobe
-delays come from a 5-period run of clock_gen driving one comparator at the run's own corner (156.7, 193.9
-and 125.5 ns to the rising strobe at typical, slow and fast), and each bench checks that every strobe edge
-of its run falls inside its window. The settings that came before were Gear with trtol = 1, chgtol = 1e-16
-and steps of at most 20 ns.
+ns after the falling strobe, and every 2 ns after each clk edge for as long as the falling edge takes to the
+decision. The strobe delays come from a 5-period run of clock_gen driving one comparator at the run's own
+corner (156.7, 193.9 and 125.5 ns to the rising strobe at typical, slow and fast), and each bench checks
+that every strobe edge of its run falls inside its window. The settings that came before were Gear with
+trtol = 1, chgtol = 1e-16 and steps of at most 20 ns.
 
 The comparator bench was run at each corner with ``signoff sim signoff/tusca.toml comparator --corner
 CORNER`` (schematic comparator and clock_gen, extracted core). Every run decided all 17 steps correctly,
@@ -213,21 +213,21 @@ they compare only roughly.
      - 1855 s
      - 0
    * - New settings, typical
-     - 75,448
-     - 99 s
+     - 93,509
+     - 115 s
      - 0
    * - New settings, slow
-     - 81,777
-     - 102 s
+     - 101,864
+     - 128 s
      - 0
    * - New settings, fast
-     - 69,704
-     - 87 s
+     - 85,517
+     - 106 s
      - 0
 
 The counted channel run was compared on one record at typical and one at fast (cin = +200 fF, codes fixed
 at 104 and 3, and 113 and 1, by ``TUSCA_CODES=... signoff sim signoff/tusca.toml channel --corner CORNER
---at cin=200f``). The two runs of each pair ran side by side with other runs on the same machine.
+--at cin=200f``), each run with other runs beside it on the same machine.
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +244,9 @@ at 104 and 3, and 113 and 1, by ``TUSCA_CODES=... signoff sim signoff/tusca.toml
      - 0.2660 V
    * - typical
      - new
-     - 597 s
+     - 840 s
      - 0.8906
-     - 0.2591 V
+     - 0.2647 V
    * - fast
      - earlier
      - 1368 s
@@ -254,17 +254,20 @@ at 104 and 3, and 113 and 1, by ``TUSCA_CODES=... signoff sim signoff/tusca.toml
      - 0.3351 V
    * - fast
      - new
-     - 496 s
-     - 0.9063
-     - 0.3403 V
+     - 568 s
+     - 0.8906
+     - 0.3341 V
 
-The new settings are about 2.5 times faster, short of the quarter of the earlier time that was the aim,
-and their decisions are not those of the earlier settings. At typical the first 21 decisions are equal,
-and by then v(int) at the strobes differs by up to 16 mV between the two runs, after which the single 0 of
-each group falls a cycle earlier or later. At fast the records part at cycle 4, where v(int) sat 0.07 mV
-below vref at the strobe in the new run. The comparator decided 1 there against the sign, which is below
-the 5 mV that decisions are held to, and the DAC gave no pulse in the following window while bit stayed
-high. The same happened at cycles 8 and 26, and the density read one count of 64 more. On the earlier
-settings every decision of both records followed the sign of v(int) - vref, whose smallest value at a strobe
-was 1.0 mV. The cause of the missing pulse after an undecided latch has not been found, and the repair
-stays in signoff/pending (channel_run_time) with its three attempts.
+At both corners every one of the 64 decisions and the density are equal, v(int) at the strobes differs
+by at most 1.74 mV (typical) and 0.99 mV (fast) between the two runs, and int_excursion_v differs by 1.3
+and 1.0 mV, so it is close to the earlier figure but not equal. The typical run of the new settings ran
+beside a whole CI run. The new settings are about 2.5 times faster, short of the quarter of the
+earlier time that was the aim, so the repair stays in signoff/pending (channel_run_time) with its
+attempts.
+
+A first version of the new settings had the 2 ns grid after the falling clk edge only. At fast its channel
+runs reset the integrator in a few cycles of each record (v(int) read 0.07 mV below vref at the next
+strobe and the following DAC pulse was skipped), because the run flip-flop of clock_gen flipped at a phi1
+edge between breakpoints; a 14-period run that saved reset_int showed it rising at 123 ns after the rising
+clk edge of period 12. Row model_agreement read 0.031 at fast, cin = -200 fF, in the CI run of that
+version. The grid after the rising clk edge removed it.

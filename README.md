@@ -43,9 +43,11 @@ The cells are listed in the table below.
 ## 2. Results
 
 Every figure below comes from one `bash .ci/run` in a fresh clone of this tree on 2026-12-22, which ran
-`signoff run` on signoff/tusca.toml and signoff/tusca_core.toml. The front end, comparator and clock_gen
-are simulated from their schematics with junction areas and estimated wire loads, and core from its
-extracted layout (capacitance only). The real-number model does not exist yet.
+`signoff run` on signoff/tusca.toml and signoff/tusca_core.toml (1748 s and 17 s, 194 CPU-minutes of bench
+runs). The front end, comparator and clock_gen are simulated from their schematics with junction areas
+and estimated wire loads, and core from its extracted layout (capacitance only). Rows sndr and
+sndr_stretch come from the real-number model, whose parameters the model bench takes from block runs of
+the same netlists at each corner. The logic rows come from Icarus and from the OpenROAD flow on sky130hd.
 
 The table below gives the worst figure at each corner that a row runs at (typical: tt, 1.8 V, 27 C; slow:
 ss, 1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). Rows with samples run at
@@ -60,41 +62,48 @@ typical only, with 10 fixed-seed mismatch samples at each imbalance.
 | offset_residual, 10 samples at each imbalance | at most 10 fF | 5.956 fF |  |  | met |
 | offset_untrimmed, 10 samples at each imbalance | reported | -418.9 to 427.1 fF |  |  | reported |
 | noise | at most 0.12 fF rms | 0.09819 fF rms | 0.08996 fF rms | 0.1076 fF rms | met |
-| supply_current | at most 34 uA | 22.98 uA |  |  | met |
+| supply_current (cin = 0) | at most 34 uA | 22.98 uA |  |  | met |
+| sndr (model) | at least 56 dB | 65.11 dB | 63.28 dB | 63.1 dB | met |
+| sndr_stretch (model) | at least 62 dB | 65.11 dB | 63.28 dB | 63.1 dB | met (stretch) |
+| model_agreement | at most 0.03 | 0.01563 | 0 | 0.01563 | met |
 | charge_amp_stability | at least 60 deg | 89.31 deg | 89.84 deg | 89.11 deg | met |
 | gain_stage_stability | at least 60 deg | 88.83 deg | 88.47 deg | 88.99 deg | met |
 | common_mode_stability | at least 45 deg | 75.96 deg | 76.37 deg | 75.29 deg | met |
 | converter_stability | at least 45 deg | 71.41 deg | 71.04 deg | 71.88 deg | met |
 | reference_stability | at least 45 deg | 59.25 deg | 61.42 deg | 57.41 deg | met |
 | startup | at most 200 us | 10.87 us | 10.78 us | 10.82 us | met |
-| int_excursion | at most 0.384 V | 0.266 V | 0.2207 V | 0.3351 V | met |
+| int_excursion | at most 0.384 V | 0.2647 V | 0.2209 V | 0.3341 V | met |
 | converter_thd_mismatch, 10 samples | at most -60 dB | -66.7 dB |  |  | met |
 | startup_bias | at most 5 % | 0.146 % | 0.135 % | 0.15 % | met |
 | startup_slow_ramp | at most 200 us | 0 us | 0 us | 0 us | met |
 | startup_bias_slow_ramp | at most 5 % | 0.146 % | 0.134 % | 0.15 % | met |
 | trim_gain_shift, 10 samples at each imbalance | at most 0.5 % | 0.0631 % |  |  | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | met |
-| sndr, sndr_stretch, model_agreement | | | | | model not built, pending |
-| logic_bench, logic_reset, flow rows | | | | | trim_sar not built, pending |
+| logic_bench (Icarus, model parameters of all three corners) | at most 0 | 0 |  |  | met |
+| logic_reset (Icarus) | at most 0 | 0 |  |  | met |
+| flow_setup_slack (slow and fast libraries, 5% derate) | at least 0 ns | 9460.7 ns |  |  | met |
+| flow_hold_slack (slow and fast libraries, 5% derate) | at least 0 ns | 0.302 ns |  |  | met |
+| flow_violations | at most 0 | 0 |  |  | met |
 
-The channel bench found offset code 104 and gain code 3 at typical, 97 and 6 at slow, and 113 and 1 at
-fast, from transistor-level runs of the front end and core with the integrator held at vref. The counted
-densities at cin = -200, 0 and +200 fF were 0.109, 0.500 and 0.891 at typical, 0.094, 0.500 and 0.906 at
-slow, and 0.109, 0.500 and 0.891 at fast. In the waveforms of the same run (channel.txt of each counted
-run), bit follows the sign of v(int) - vref at every strobe of the 64 counted cycles and never changes
-between strobes, at all nine corner and input pairs, and v(int) stays between 0.566 and 1.235 V
-(fast, -200 and +200 fF), within the bound of the int_excursion row.
+The channel bench loads the codes that the model bench reaches at its corner: offset code 104 and gain
+code 3 at typical, 97 and 6 at slow, and 113 and 1 at fast. The counted densities at cin = -200, 0 and
++200 fF were 0.109, 0.500 and 0.891 at typical, 0.094, 0.500 and 0.906 at slow, and 0.109, 0.500 and
+0.891 at fast, and the model on the same records read 0.094, 0.500 and 0.891 at typical and fast and the
+transistors' densities at slow. The faults model_fault (gain stage feedback capacitors at half area, row
+sndr), logic_fault (trim_sar threshold at 128 ones, row logic_bench) and startup_leg_stuck were caught;
+startup_leg_gate is a listed miss. The model's spectrum, the density curves and the converter's harmonics
+are in doc/datasheet.rst, drawn by `make plots` from this run.
 
 The drawn core (doc/core_layout.png) is 242.5 um by 391.3 um. It is DRC clean in KLayout's deck and
 Magic's full rules and matches its schematic in LVS. Its extracted converter reads a THD of -80.6, -67.6
 and -68.9 dB at typical, slow and fast, against -80.7, -67.6 and -68.9 dB on the schematic.
 
-Rows that are not met stand in signoff/pending with their best figure and reason. That list also names
-the parts of the specification that are not built yet (the model, trim_sar and its flow, and the
-datasheet), the planted fault that the extracted core no longer shows, and two open findings: the
-front-end driver edges that go 0.7 V below ground, and the reference loop's stability bench at the
-fast, hot, 1.62 V crossing. Runs made outside CI (crossings and clock duty cycle) are in
-doc/verification.rst.
+What is not done stands in signoff/pending with its reason: the
+planted fault that the extracted core no longer shows, the run-time repair of the channel bench (about
+2.5 times faster, where a quarter of the earlier time was the aim), and two open findings, the front-end
+driver edges that go 0.7 V below ground and the reference loop's stability bench at the fast, hot, 1.62 V
+crossing. Runs made outside CI (crossings, clock duty cycle, simulator settings, the co-simulated search)
+are in doc/verification.rst.
 
 ## 3. Use
 
@@ -121,8 +130,8 @@ and pytest from PyPI (matplotlib for `make plots` only).
 
 The counted channel run and the comparator bench use Gear integration with a 1 fC charge tolerance,
 steps of up to 1 us, and breakpoints every 0.25 ns around both strobe edges, whose delays a short run of
-clock_gen measures at each corner (doc/design_notes.rst, note 1.27). Each counted channel run takes about
-10 minutes on one core.
+clock_gen measures at each corner (doc/design_notes.rst, note 1.27). A channel run takes 10 to 18 minutes on
+one core, depending on what runs beside it.
 
 ## 4. Tree
 
