@@ -453,8 +453,9 @@ signoff/pending, each with its reason.
      - At every phi1d and phi2d edge comp and the trim plates reach -0.55 to -0.70 V and the sense nodes
        -0.2 V for about 20 ns. One attempt at a fix moved the offset search and was not kept.
    * - Reference loop at the fast, hot, 1.62 V crossing
-     - The stability bench reads -180 deg below 0.1 Hz there while the loop regulates in a transient. Not
-       investigated yet.
+     - The stability bench reads -180 deg below 0.1 Hz there while the loop regulates in a transient. The
+       reference amplifier's tail current is mirrored from its own output, and that loop's gain reaches 1
+       at DC there. Not fixed yet.
    * - Start-up fault with the pull-up gate on vdd
      - Listed miss: supply coupling through the drawn wiring starts the reference, so row startup_bias does
        not catch it on the extracted core.

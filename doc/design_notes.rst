@@ -242,6 +242,20 @@ reset the integrator in a few cycles of each record, which row model_agreement c
 The comparisons are in the verification document.
 
 
+1.28 Reference amplifier biased from its own output
+---------------------------------------------------
+
+At the fast, hot, 1.62 V crossing the stability bench, which breaks the reference loop at the gate of the
+amplifier's rtop input, read 113 dB at -108 deg at 1 Hz and -180 deg below 0.1 Hz, while the loop regulates
+in a transient. The start-up leg is not the cause, because x2_start sits at 26 uV in the operating point.
+The amplifier's tail devices take their gate from x2_nbias, which the bias mirror makes from x2_gate, the
+amplifier's own output. That is a second loop of positive sign inside the one under test. With x2_nbias
+held at its operating value (0.576 V) in a copy of the opened netlist, the same break read 57.7 dB at 0 deg
+at 1 Hz, crossing unity at 473 kHz with 56 deg of margin against 57 deg as built, so the second loop's gain
+reaches 1 at DC at that crossing. The remedy is a tail bias that the reference loop does not set, which
+changes the drawn core, and it is not made yet.
+
+
 2. Verification choices
 =======================
 

@@ -303,6 +303,8 @@ of its figures that followed.
    * - 3
      - At the fast, hot, 1.62 V crossing the stability bench reads the reference loop at 113 dB and
        -107 deg at 1 Hz and -180 deg below 0.1 Hz, while the loop regulates in a transient.
-     - minor (bench or circuit not yet known)
-     - Not investigated yet.
+     - minor
+     - Not fixed. A run found the cause in the circuit: the reference amplifier's tail current is mirrored
+       from its own output, a positive-feedback loop whose gain reaches 1 at DC at that crossing (design
+       note 1.28). The crossover and its margin are unchanged.
      - Listed in signoff/pending (crossing_reference_loop).

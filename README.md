@@ -98,12 +98,12 @@ The drawn core (doc/core_layout.png) is 242.5 um by 391.3 um. It is DRC clean in
 Magic's full rules and matches its schematic in LVS. Its extracted converter reads a THD of -80.6, -67.6
 and -68.9 dB at typical, slow and fast, against -80.7, -67.6 and -68.9 dB on the schematic.
 
-What is not done stands in signoff/pending with its reason: the
-planted fault that the extracted core no longer shows, the run-time repair of the channel bench (about
-2.5 times faster, where a quarter of the earlier time was the aim), and two open findings, the front-end
-driver edges that go 0.7 V below ground and the reference loop's stability bench at the fast, hot, 1.62 V
-crossing. Runs made outside CI (crossings, clock duty cycle, simulator settings, the co-simulated search)
-are in doc/verification.rst.
+What is not done stands in signoff/pending with its reason: the planted fault that the extracted core no
+longer shows, the run-time repair of the channel bench (about 2.5 times faster, where a quarter of the
+earlier time was the aim), and two open findings. The front-end driver edges go 0.7 V below ground, and
+at the fast, hot, 1.62 V crossing the reference amplifier's self-biased tail reaches a loop gain of 1, which
+stops the stability bench there. Runs made outside CI (crossings, clock duty cycle, simulator settings, the
+co-simulated search) are in doc/verification.rst.
 
 ## 3. Use
 
