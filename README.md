@@ -91,7 +91,7 @@ code 3 at typical, 97 and 6 at slow, and 113 and 1 at fast. The counted densitie
 0.891 at fast, and the model on the same records read 0.094, 0.500 and 0.891 at typical and fast and the
 transistors' densities at slow. The faults model_fault (gain stage feedback capacitors at half area, row
 sndr), logic_fault (trim_sar threshold at 128 ones, row logic_bench) and startup_leg_stuck were caught;
-startup_leg_gate is a listed miss. The model's spectrum, the density curves and the converter's harmonics
+startup_leg_gate is a listed miss. In the waveforms of the same run (channel.txt of each counted run), bit follows the sign of v(int) - vref at every strobe of the 64 counted cycles of all nine runs but one, the third counted strobe at typical and cin = 0, where v(int) sat 0.4 mV below vref and the DAC then acted on the 1 as decided, below the 5 mV that decisions are held to. v(int) stays between 0.566 and 1.234 V (fast, -200 and +200 fF). The model's spectrum, the density curves and the converter's harmonics
 are in doc/datasheet.rst, drawn by `make plots` from this run.
 
 The drawn core (doc/core_layout.png) is 242.5 um by 391.3 um. It is DRC clean in KLayout's deck and
