@@ -314,8 +314,8 @@ trim_sar runs once after reset with the sensor at rest. It holds clear for 32 cy
 then sets each code bit from bit 6 down. For each bit it releases the integrator, discards the first
 decision, counts the next 256 decisions in a 9-bit counter, and keeps the bit when at least 126 ones were
 counted, which rounds the search to the nearest code. The integrator is cleared for 4 cycles between bits
-and before the final code, after which done is asserted. The search takes 1860 clock cycles (36.3 ms at
-51.2 kHz), counted on the model. The residual offset after trim is the row offset_residual of section 5.
+and before the final code, after which done is asserted. done rises at the 1859th rising clk edge after
+reset is released (36.3 ms at 51.2 kHz), counted on the model. The residual offset after trim is the row offset_residual of section 5.
 
 The gain code is not searched on chip. A Python procedure (model/trim.py) computes it on the model from the
 densities at cin = -200 and +200 fF at 27 C and 1.8 V on each process corner, and the code is then held over

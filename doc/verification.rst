@@ -271,3 +271,36 @@ strobe and the following DAC pulse was skipped), because the run flip-flop of cl
 edge between breakpoints; a 14-period run that saved reset_int showed it rising at 123 ns after the rising
 clk edge of period 12. Row model_agreement read 0.031 at fast, cin = -200 fF, in the CI run of that
 version. The grid after the rising clk edge removed it.
+
+5. Co-simulated trim search
+===========================
+
+``make cosim`` (benches/cosim.py) runs trim_sar in Icarus through ngspice's d_cosim (simulation =
+"ivlng", benches/trim_sar_cosim.sv, one input and one output vector) against the transistor channel at
+typical with cimb = +400 fF, cin = 0 and gain code 3, from reset. The channel's netlists come from
+``signoff sim`` on a configuration that benches/cosim.py writes under build/cosim, which includes the
+sign-off configuration and adds only the cosim bench (schematic front end, comparator and clock_gen,
+extracted core). The simulator settings and breakpoints are those of the channel bench (section 4). The
+run checks that bit in the waveform equals the decision that trim_sar read at every edge.
+
+The whole search ends at the 1859th rising clk edge after reset, which at about 13 s of CPU a clock period
+takes 6 to 7 hours, and it was not run to its end. ``make cosim COSIM_CYCLES=320`` ran on 2026-12-22 in
+4560 s (4330 s of CPU, with a CI run beside it) and printed the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Event
+   * - 32
+     - clear falls, trial of code bit 6 at code 64
+   * - 289
+     - 256 ones in 256 decisions, bit 6 kept, code 96 (the 400 fF imbalance overloads the loop at code 64)
+   * - 293
+     - clear falls, trial of code bit 5 at code 96
+   * - 320
+     - stopped with 17 ones in 26 decisions, the same 26 bits as the model's record at code 96
+
+v(bit) matched the decision that trim_sar read at all 320 edges, and all 639 strobe edges fell inside their
+breakpoint windows. The model reaches code 104 on the same case (tests/cases/model_typical.txt); the
+transistor code at done is not known, and the search stays listed in signoff/pending (cosim_search).
