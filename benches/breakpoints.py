@@ -154,17 +154,23 @@ def source(spans, name="break"):
     return lines
 
 
-def check_strobes(time, strobe, vdd, spans, first, last):
-    """Fail unless every strobe edge from first to last lies inside its breakpoint window."""
-    edges = [(edge, spans[1]) for edge in crossings(time, strobe, vdd / 2, True)]
-    edges += [(edge, spans[2]) for edge in crossings(time, strobe, vdd / 2, False)]
+def check_strobes(time, strobe, vdd, spans, first, last, tolerance=1e-9):
+    """Fail unless every strobe edge from first to last lies within tolerance of its measured delay.
+
+    The windows were placed from the delays of the timing run, so an edge that has moved
+    would leave its decision with less than the window's fine steps after it.
+    """
+    expected_rise = spans[1][0] + RISE_WINDOW[0]
+    expected_fall = spans[2][0] + FALL_WINDOW[0]
+    edges = [(edge, expected_rise) for edge in crossings(time, strobe, vdd / 2, True)]
+    edges += [(edge, expected_fall) for edge in crossings(time, strobe, vdd / 2, False)]
     checked = 0
-    for edge, (start, stop, _) in edges:
+    for edge, expected in edges:
         if not first <= edge <= last:
             continue
-        phase = edge % PERIOD
-        if not start + 1e-9 <= phase <= stop - 3e-9:
-            raise TimingError(f"strobe edge at {edge * 1e6:.4f} us falls outside its breakpoint window")
+        if abs(edge % PERIOD - expected) > tolerance:
+            raise TimingError(f"strobe edge at {edge * 1e6:.4f} us is {(edge % PERIOD - expected) * 1e9:+.2f} ns "
+                              "from the delay its breakpoint window was placed for")
         checked += 1
     if checked == 0:
         raise TimingError("no strobe edge to check")

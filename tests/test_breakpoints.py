@@ -98,3 +98,11 @@ def test_edge_outside_window_fails():
     spans = breakpoints.windows(157e-9, 3.2e-9)
     with pytest.raises(TimingError):
         breakpoints.check_strobes(time, strobe, 1.8, spans, PERIOD, 6 * PERIOD)
+
+
+def test_edge_moved_two_ns_fails_in_both_directions():
+    spans = breakpoints.windows(157e-9, 3.2e-9)
+    for rise, fall in ((159e-9, 3.2e-9), (155e-9, 3.2e-9), (157e-9, 5.2e-9)):
+        time, strobe = strobe_wave(rise, fall)
+        with pytest.raises(TimingError):
+            breakpoints.check_strobes(time, strobe, 1.8, spans, PERIOD, 6 * PERIOD)
