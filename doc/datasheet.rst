@@ -408,8 +408,8 @@ parameters of each corner, and a reset test in Icarus checks that no output is u
 9. Layout and area
 ==================
 
-The drawn core (converter and current DAC, doc/core_layout.png) measures 242.5 um by 391.3 um
-(94893 um2). It is DRC clean in KLayout's deck and Magic's full rules, matches its schematic in LVS, and is
+The drawn core (converter and current DAC, doc/core_layout.png) measures 244.3 um by 404.35 um
+(98773 um2). It is DRC clean in KLayout's deck and Magic's full rules, matches its schematic in LVS, and is
 simulated from its extraction (capacitance only) in every channel bench. The front end, comparator and
 clock_gen are not drawn yet and are simulated from their schematics with estimated wire loads.
 
@@ -448,14 +448,11 @@ signoff/pending, each with its reason.
    * - Run time of the channel bench
      - The counted channel run is about 2.5 times faster than with the earlier simulator settings, with the
        same decisions at typical and fast, where a quarter of the earlier time was the aim. Three attempts
-       are recorded. CI's bench runs take 194 CPU-minutes, inside the 240 that CI allows.
-   * - Front-end driver edges
-     - At every phi1d and phi2d edge comp and the trim plates reach -0.55 to -0.70 V and the sense nodes
-       -0.2 V for about 20 ns. One attempt at a fix moved the offset search and was not kept.
-   * - Reference loop at the fast, hot, 1.62 V crossing
-     - The stability bench reads -180 deg below 0.1 Hz there while the loop regulates in a transient. The
-       reference amplifier's tail current is mirrored from its own output, and that loop's gain reaches 1
-       at DC there. Not fixed yet.
+       are recorded. CI's bench runs take BENCH_CPU CPU-minutes, inside the 240 that CI allows.
+   * - Co-simulated trim search
+     - ``make cosim`` runs trim_sar in Icarus against the transistor channel. A run on the drivers and
+       reference amplifier before the changes of design notes 1.26 and 1.28 reached cycle 320 of 1859 with
+       the model's bits. The whole search takes 6 to 7 hours and has not been run to its end.
    * - Start-up fault with the pull-up gate on vdd
      - Listed miss: supply coupling through the drawn wiring starts the reference, so row startup_bias does
        not catch it on the extracted core.

@@ -210,8 +210,16 @@ an lvt PMOS whose source sits at vref, so at every delayed-phase edge the fallin
 rising one floats. comp and the trim plates reach -0.55 to -0.70 V for about 20 ns and the sense nodes
 -0.2 V (schematic, typical, slow and fast). NMOS pull-ups of W = 4 on the rising side held every node above
 -0.05 V, but drew a 7 pC pulse from vref inside the conv and rz window, which moved the offset search and
-gave a 12.5 fF residual in one mismatch sample of ten. That version was not kept, and the case stays open
-in signoff/pending.
+gave a 12.5 fF residual in one mismatch sample of ten. That version was not kept.
+
+The fix slows both edges instead of speeding up the rising one. Each driver pair now drives its plate
+through a high-po resistor, 21 kOhm for com and comp (0.17 us on 8 pF) and 120 kOhm for the two trim
+drivers (0.16 us on their 1.3 pF worst load). The resistor is much larger than either switch, so the
+falling and the rising plate move with nearly the same time constant and their charges cancel at the sense
+nodes, and vref supplies the same charge as before, spread over a longer time. The edge bench, which
+reads every front-end net over two clock periods, now reads a lowest node of -0.082, -0.064 and -0.091 V at
+typical, slow and fast, on the driver side of the resistors, against -0.634 V on the previous drivers at
+typical. offset_residual reads at most 5.66 fF over its 20 samples, against 5.96 fF before.
 
 
 1.27 Channel runs too long for CI
@@ -252,8 +260,17 @@ The amplifier's tail devices take their gate from x2_nbias, which the bias mirro
 amplifier's own output. That is a second loop of positive sign inside the one under test. With x2_nbias
 held at its operating value (0.576 V) in a copy of the opened netlist, the same break read 57.7 dB at 0 deg
 at 1 Hz, crossing unity at 473 kHz with 56 deg of margin against 57 deg as built, so the second loop's gain
-reaches 1 at DC at that crossing. The remedy is a tail bias that the reference loop does not set, which
-changes the drawn core, and it is not made yet.
+reaches 1 at DC at that crossing.
+
+The tail transistor is replaced by a 600 kOhm high-po resistor (four units of 150 kOhm in series) from the
+pair's sources to ground. The tail current is then the vref input's source voltage over the resistor, about
+0.30 V / 600 kOhm = 0.50 uA at typical and 0.38 to 0.63 uA over the corners and crossings, against 0.42 to
+0.61 uA before, and no current that the loop sets feeds back into it. A diode fed from vdd was not used,
+because at 0.25 uA it needs about 4.7 MOhm of high-po resistor and its current follows vdd. At the same
+crossing the stability bench now reads 57.6 dB at -0.1 deg at 1 Hz, unity at 498 kHz and 54.4 deg of margin,
+and rtop sits within 0.2 mV of vref at every corner. The start-up leg is still needed: with its pull-up
+gate on vdd the schematic core stays at 0.0001 uA, because the vcp cascode line has its own zero-current
+state. The core grew by 4% to 244.3 um by 404.35 um, mostly for the new resistor row.
 
 
 2. Verification choices

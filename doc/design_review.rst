@@ -245,10 +245,10 @@ clock_gen with the core extracted from its layout, unless the case says otherwis
      - The com, comp and trim drivers pull down before they pull up, so comp and the trim plates reach
        -0.55 to -0.70 V for about 20 ns at every delayed-phase edge.
      - serious
-     - Not fixed. Fast NMOS pull-ups on the rising side removed the dips but drew a 7 pC pulse from vref that
-       moved the offset search (12.5 fF residual in one sample). A slower matched version is the next
-       attempt.
-     - Listed in signoff/pending (front_end_edges).
+     - Fixed. Fast NMOS pull-ups on the rising side removed the dips but drew a 7 pC pulse from vref that
+       moved the offset search (12.5 fF residual in one sample), so each driver pair now drives its plate
+       through a resistor that sets both edges to about 0.17 us (design note 1.26).
+     - Project rows front_end_low and front_end_high (edge bench, every corner).
    * - 9
      - The density per volt of the core varies by 2.7% over three mismatch draws (2% sigma over 20 offset
        samples), while the front end varies by 0.04%. A gain code per process corner cannot remove it, and the
@@ -297,14 +297,18 @@ of its figures that followed.
      - At every phi1d and phi2d edge comp and the trim plates reach -0.55 to -0.70 V and the sense nodes
        -0.2 V for about 20 ns, at every corner, so NMOS drain junctions conduct.
      - serious
-     - Not fixed. One attempt is recorded in design note 1.26.
-     - Listed in signoff/pending (front_end_edges). The project row on the lowest and highest front-end
-       node voltages is not built yet.
+     - Fixed by series resistors of 21 kOhm (com, comp) and 120 kOhm (trim drivers) between each driver pair
+       and its plate, so that the falling and rising plates move together (design note 1.26). The previous
+       drivers read -0.634 V on the edge bench at typical.
+     - Project rows front_end_low (at least -0.2 V) and front_end_high (at most 0.2 V above vdd) on the edge
+       bench at every corner, and row offset_residual.
    * - 3
      - At the fast, hot, 1.62 V crossing the stability bench reads the reference loop at 113 dB and
        -107 deg at 1 Hz and -180 deg below 0.1 Hz, while the loop regulates in a transient.
      - minor
-     - Not fixed. A run found the cause in the circuit: the reference amplifier's tail current is mirrored
-       from its own output, a positive-feedback loop whose gain reaches 1 at DC at that crossing (design
-       note 1.28). The crossover and its margin are unchanged.
-     - Listed in signoff/pending (crossing_reference_loop).
+     - Fixed. A run found the cause in the circuit: the reference amplifier's tail current was mirrored
+       from its own output, a positive-feedback loop whose gain reaches 1 at DC at that crossing. The tail
+       is now a 600 kOhm resistor from the pair's sources, set by vref and not by the loop (design note
+       1.28).
+     - Row reference_stability at every corner, and the stability bench at the four crossings (make
+       crossings), which reads 54.4 deg at the fast, hot, 1.62 V crossing.

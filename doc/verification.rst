@@ -13,7 +13,8 @@ outside CI, by ``make crossings`` (benches/crossings.sh), which runs ``signoff s
 benches/crossings.toml comparator converter stability startup noise --samples 0`` on the corners that
 benches/crossings.toml adds to the sign-off configuration. The front end, comparator and clock_gen are
 schematics and the core is extracted from its layout. Mismatch was not simulated. The run of
-2026-12-22 gave the figures below.
+2026-12-22 on the resistor-fed plate drivers and the resistor tail of the reference amplifier (design notes
+1.26 and 1.28) gave the figures below.
 
 The corners are the following.
 
@@ -66,7 +67,7 @@ The figures of each row are listed in the table below, with the limit of the row
    * - converter_thd
      - -60 dB
      - -82.1 dB
-     - -68.8 dB
+     - -68.9 dB
      - -64.3 dB
      - -69.2 dB
    * - converter transconductance
@@ -84,55 +85,54 @@ The figures of each row are listed in the table below, with the limit of the row
    * - startup
      - 200 us
      - 11.1 us
+     - 10.8 us
      - 10.7 us
-     - 10.7 us
-     - 12.0 us
+     - 11.1 us
    * - startup_bias
      - 5%
-     - 0.16%
-     - 0.15%
-     - 0.10%
-     - 0.20%
+     - 0.14%
+     - 0.17%
+     - 0.08%
+     - 0.22%
    * - charge_amp_stability
      - 60 deg
-     - 89.3 deg
-     - not measured
-     - 89.1 deg
-     - 89.7 deg
+     - 89.4 deg
+     - 89.2 deg
+     - 89.2 deg
+     - 89.8 deg
    * - gain_stage_stability
      - 60 deg
      - 88.4 deg
-     - not measured
+     - 89.0 deg
      - 88.2 deg
      - 89.3 deg
    * - common_mode_stability
      - 45 deg
      - 76.4 deg
-     - not measured
+     - 75.2 deg
      - 74.8 deg
      - 78.4 deg
    * - converter_stability
      - 45 deg
      - 70.9 deg
-     - not measured
+     - 72.0 deg
      - 70.2 deg
      - 72.8 deg
    * - reference_stability
      - 45 deg
-     - 61.7 deg
-     - not measured
-     - 55.4 deg
-     - 63.2 deg
+     - 65.3 deg
+     - 54.4 deg
+     - 60.9 deg
+     - 59.4 deg
 
-Two results miss. At fast_hot_low_supply the stability bench stopped with an error, because the
-reference loop's return ratio reads 113 dB at -107 deg at 1 Hz, the first point of its sweep, and the
-bench refuses a loop that is not clearly negative feedback there. A sweep from 1 mHz showed -180 deg
-below 0.1 Hz, while the loop crosses unity near 0.4 MHz with about 55 deg of margin. The start-up bench at
-the same corner settles to 2.235 uA of reference current with 0.15% error, so the loop regulates in a
-transient. The cause is not found, and the case is listed in signoff/pending. Because the bench stops,
-none of the five stability rows has a figure at that corner. The converter's stretch row (-66 dB) is
-missed at slow_passives_low with -64.3 dB, where the transconductance is highest. The comparator's
-decision delay stayed between 1.06 and 2.74 ns and its kickback on vref under 2.5 mV.
+Every row has a figure at every crossing. The converter's stretch row (-66 dB) is missed at
+slow_passives_low with -64.3 dB, where the transconductance is highest. The comparator's decision delay
+stayed between 1.03 and 2.73 ns and its kickback on vref under 2.5 mV.
+
+An earlier run, on the reference amplifier with its tail mirrored from its own output, stopped the
+stability bench at fast_hot_low_supply: the reference loop's return ratio read 113 dB at -107 deg at 1 Hz
+and -180 deg below 0.1 Hz, so none of the five stability rows had a figure there. Design note 1.28 gives
+the cause and the resistor tail that replaced it.
 
 2. Clock duty cycle
 ===================

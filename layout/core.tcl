@@ -155,11 +155,11 @@ proc mos {model w l nf guard} {
 }
 
 # res_high_po unit, one end to each channel
-proc res {l} {
-    set name [string map {. p} "res_high_po_0p69_$l"]
+proc res {model l} {
+    set name [string map {. p} "${model}_$l"]
     if {![new_cell $name]} {return $name}
-    sky130::sky130_fd_pr__res_high_po_0p69_draw \
-        [dict merge [sky130::sky130_fd_pr__res_high_po_0p69_defaults] [list l $l guard 0]]
+    sky130::sky130_fd_pr__${model}_draw \
+        [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list l $l guard 0]]
     set end [u [expr {$l / 2.0 + 1.0}]]
     via1 0 $end m1
     via1 0 -$end m1
@@ -212,7 +212,7 @@ proc unit {name ring body} {
     set name [string trimleft $name -]
     lassign $device($name) model nets w l nf m
     if {[string match res* $model]} {
-        set cell [res $l]
+        set cell [res $model $l]
         set nets [lrange $nets 0 1]
     } elseif {[string match cap* $model]} {
         set cell [mim $w $l]
@@ -419,8 +419,10 @@ row well vdd [in x1 {M10 M11 M11 M10}]
 row p vdd [in x1 {-M2 M2 M3 M2 M3 M1 M2 M3 M1 M3 M2 M3 M2 -M2 M4 M6 M9}]
 row p vdd [in x1 {-M23 M23 M24 -M24 -M22 M22 M25 -M25 M27 M29 M31 M33}]
 
-# current DAC: bias sinks, their cascodes, reference loop, switches and logic
-row n vss [in x2 {-M16 M16 M18 M20 M7 M11 M16 M18 M20 M28 M20 M18 M16 M11 M7 M20 M18 M16 -M16}]
+# current DAC: amplifier tail, bias sinks, their cascodes, reference loop,
+# switches and logic
+row n vss [in x2 {R10 R11 R12 R13}] 90
+row n vss [in x2 {-M16 M16 M18 M20 M11 M16 M18 M20 M28 M20 M18 M16 M11 M20 M18 M16 -M16}]
 row n vss [in x2 {-M17 M17 M19 M21 M10 M17 M19 M21 M29 M21 M19 M17 M10 M21 M19 M17 -M17 M23}]
 row n vss [in x2 {-M3 M3 M4 -M4 M13 M14 M24 M25}]
 row n vss [in x2 {M30 M32 M34 M36 M38 M40 M42 M43 M46 M47 M48 M52 M53 M56 M58 M60 M62 M64 M65 M68 M69 M70 M74 M75 M78 M80 M82 M84}]

@@ -173,6 +173,19 @@ T {same drive as com} 1230 715 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 860 0 0 {name=M33 L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same drive as com} 1230 895 0 0 0.15 0.15 {}
 
+C {sky130_fd_pr/res_high_po_0p35.sym} 1060 800 0 0 {name=R7 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {21 kOhm sets both edges to 0.17 us on 8 pF,
+so com falls and comp rises together} 1080 820 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1060 770 0 1 {name=l120 sig_type=std_logic lab=com_drive}
+C {devices/lab_pin.sym} 1060 830 0 1 {name=l121 sig_type=std_logic lab=com}
+C {devices/lab_pin.sym} 1040 800 0 0 {name=l122 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} 1360 800 0 0 {name=R8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {same as com} 1380 820 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1360 770 0 1 {name=l123 sig_type=std_logic lab=comp_drive}
+C {devices/lab_pin.sym} 1360 830 0 1 {name=l124 sig_type=std_logic lab=comp}
+C {devices/lab_pin.sym} 1340 800 0 0 {name=l125 sig_type=std_logic lab=vss}
+
 
 T {wire load estimates} 1500 -760 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1560 -640 0 0 {name=C9 m=1 value=20f}
@@ -230,8 +243,8 @@ N 2040 -60 2060 -60 {lab=cmfb}
 N 2060 -60 2200 -60 {lab=cmfb}
 N 2060 100 2060 -60 {lab=cmfb}
 N 2200 -60 2200 -50 {lab=cmfb}
-N 920 710 920 830 {lab=com}
-N 1220 830 1220 710 {lab=comp}
+N 920 710 920 830 {lab=com_drive}
+N 1220 830 1220 710 {lab=comp_drive}
 N 220 100 220 90 {lab=fold_n}
 N 220 100 220 170 {lab=fold_n}
 N 520 100 220 100 {lab=fold_n}
@@ -447,8 +460,8 @@ C {devices/lab_wire.sym} 220 -10 0 1 {name=l84 sig_type=std_logic lab=out_n}
 C {devices/lab_wire.sym} 980 -10 0 1 {name=l85 sig_type=std_logic lab=out_p}
 C {devices/lab_wire.sym} 1740 -200 0 0 {name=l86 sig_type=std_logic lab=out_p}
 C {devices/lab_wire.sym} 200 1020 0 0 {name=l87 sig_type=std_logic lab=out_p}
-C {devices/lab_wire.sym} 1220 770 0 1 {name=l88 sig_type=std_logic lab=comp}
-C {devices/lab_wire.sym} 920 770 0 1 {name=l89 sig_type=std_logic lab=com}
+C {devices/lab_wire.sym} 1220 770 0 1 {name=l88 sig_type=std_logic lab=comp_drive}
+C {devices/lab_wire.sym} 920 770 0 1 {name=l89 sig_type=std_logic lab=com_drive}
 C {devices/lab_wire.sym} 430 -700 0 0 {name=l90 sig_type=std_logic lab=bias_pt}
 C {devices/lab_wire.sym} 780 -660 0 0 {name=l91 sig_type=std_logic lab=cm_ref}
 C {devices/lab_wire.sym} 1340 100 0 0 {name=l92 sig_type=std_logic lab=cm_ref}

@@ -53,6 +53,18 @@ T {wire load estimate} -320 465 0 0 0.15 0.15 {}
 C {devices/capa.sym} -340 720 0 0 {name=C18 m=1 value=20f}
 T {wire load estimate} -320 765 0 0 0.15 0.15 {}
 
+C {sky130_fd_pr/res_high_po_0p35.sym} -440 370 0 0 {name=R1 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {120 kOhm, 0.16 us edges on 1.3 pF} -420 380 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -440 400 0 1 {name=l100 sig_type=std_logic lab=drive_a}
+C {devices/lab_pin.sym} -460 370 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -490 340 0 0 {name=l104 sig_type=std_logic lab=drive_a_source}
+
+C {sky130_fd_pr/res_high_po_0p35.sym} -440 690 0 0 {name=R2 L=120 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {same as drive_a} -420 700 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -440 720 0 1 {name=l102 sig_type=std_logic lab=drive_b}
+C {devices/lab_pin.sym} -460 690 0 0 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -490 660 0 0 {name=l105 sig_type=std_logic lab=drive_b_source}
+
 
 T {trim bits, an off bit grounds its plates} -20 -120 0 0 0.25 0.25 {}
 T {inverters at minimum size, lvt switches pass vref at 1.62 V, cells of 5 fF in 2^k pairs} -20 -80 0 0 0.15 0.15 {}
@@ -273,9 +285,9 @@ N 3140 560 3140 200 {lab=code6_n}
 N 3140 880 3140 560 {lab=code6_n}
 N 3140 880 3160 880 {lab=code6_n}
 N 3160 560 3140 560 {lab=code6_n}
-N -540 280 -540 340 {lab=drive_a}
-N -540 340 -540 400 {lab=drive_a}
-N -540 340 -340 340 {lab=drive_a}
+N -540 280 -540 340 {lab=drive_a_source}
+N -540 340 -540 400 {lab=drive_a_source}
+N -540 340 -440 340 {lab=drive_a_source}
 N -340 390 -340 340 {lab=drive_a}
 N -200 340 -340 340 {lab=drive_a}
 N -200 340 200 340 {lab=drive_a}
@@ -294,9 +306,9 @@ N 2700 340 2700 410 {lab=drive_a}
 N 3200 340 2700 340 {lab=drive_a}
 N 3200 340 3200 410 {lab=drive_a}
 N 3200 340 3500 340 {lab=drive_a}
-N -540 660 -540 600 {lab=drive_b}
-N -540 660 -540 720 {lab=drive_b}
-N -540 660 -340 660 {lab=drive_b}
+N -540 660 -540 600 {lab=drive_b_source}
+N -540 660 -540 720 {lab=drive_b_source}
+N -540 660 -440 660 {lab=drive_b_source}
 N -340 660 -340 690 {lab=drive_b}
 N -340 660 -80 660 {lab=drive_b}
 N -80 660 -80 630 {lab=drive_b}

@@ -94,15 +94,14 @@ sndr), logic_fault (trim_sar threshold at 128 ones, row logic_bench) and startup
 startup_leg_gate is a listed miss. In the waveforms of the same run (channel.txt of each counted run), bit follows the sign of v(int) - vref at every strobe of the 64 counted cycles of all nine runs but one, the third counted strobe at typical and cin = 0, where v(int) sat 0.4 mV below vref and the DAC then acted on the 1 as decided, below the 5 mV that decisions are held to. v(int) stays between 0.566 and 1.234 V (fast, -200 and +200 fF). The model's spectrum, the density curves and the converter's harmonics
 are in doc/datasheet.rst, drawn by `make plots` from this run.
 
-The drawn core (doc/core_layout.png) is 242.5 um by 391.3 um. It is DRC clean in KLayout's deck and
+The drawn core (doc/core_layout.png) is 244.3 um by 404.35 um. It is DRC clean in KLayout's deck and
 Magic's full rules and matches its schematic in LVS. Its extracted converter reads a THD of -80.6, -67.6
 and -68.9 dB at typical, slow and fast, against -80.7, -67.6 and -68.9 dB on the schematic.
 
 What is not done stands in signoff/pending with its reason: the planted fault that the extracted core no
 longer shows, the run-time repair of the channel bench (about 2.5 times faster, where a quarter of the
-earlier time was the aim), and two open findings. The front-end driver edges go 0.7 V below ground, and
-at the fast, hot, 1.62 V crossing the reference amplifier's self-biased tail reaches a loop gain of 1, which
-stops the stability bench there. Runs made outside CI (crossings, clock duty cycle, simulator settings, the
+earlier time was the aim, with three attempts recorded), and the co-simulated trim search, which takes 6 to
+7 hours and has been run to cycle 320 of 1859. Runs made outside CI (crossings, clock duty cycle, simulator settings, the
 co-simulated search) are in doc/verification.rst.
 
 ## 3. Use
