@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------- comparator.py
 # Comparator bench with breakpoints at the strobe edges
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import breakpoints, decisions, measure  # noqa: E402
 from benches.measure import MeasurementError  # noqa: E402
-from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
+from benches.tools import BenchError, block_environment, guarded, run_ngspice  # noqa: E402
 
 BODY = ROOT / "benches" / "comparator.sp"
 
@@ -29,14 +28,7 @@ def deck(body, header, netlist, spans):
 
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("missing " + ", ".join(missing))
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+    workdir, header, netlist, vdd, vref = block_environment()
 
     rise, fall = breakpoints.measure_strobe(header, netlist, vdd, vref, workdir)
     spans = breakpoints.windows(rise, fall)

@@ -2,7 +2,6 @@
 # ---------------------------------------------------------------- edges.py
 # Front-end node extremes over the clock edges
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import breakpoints, channel  # noqa: E402
 from benches.measure import MeasurementError, check_span, read_wrdata  # noqa: E402
-from benches.tools import BenchError, guarded, run_ngspice  # noqa: E402
+from benches.tools import BenchError, block_environment, guarded, run_ngspice  # noqa: E402
 
 PERIOD = channel.PERIOD
 
@@ -118,14 +117,7 @@ def deck(header, netlist_path, vdd, vref, nodes, waveform):
 # ---------------------------------------------------------------- procedure
 
 def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("missing " + ", ".join(missing))
-    workdir = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd, vref = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"])
+    workdir, header, netlist, vdd, vref = block_environment()
 
     nodes = front_end_nodes(Path(netlist).read_text())
     waveform = workdir / "edges.txt"

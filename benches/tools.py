@@ -1,13 +1,25 @@
 # ---------------------------------------------------------------- tools.py
 # Shared pieces of the command benches
 
+import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 
 class BenchError(RuntimeError):
     """A bench that cannot give a figure."""
+
+
+def block_environment():
+    """Run folder, header text, netlist path, vdd and vref that signoff gives a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VREF"]))
 
 
 def run_ngspice(deck_text, name, workdir):

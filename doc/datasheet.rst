@@ -160,8 +160,9 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 5. Electrical characteristics
 =============================
 
-The figures below come from the sign-off run of 2026-12-22 (``bash .ci/run`` in a fresh clone, ``signoff
-run signoff/tusca.toml``). The front end, comparator and clock_gen are simulated from their schematics with
+The figures below come from the last sign-off run of 2026-12-22 (``bash .ci/run`` in a fresh clone,
+``signoff run signoff/tusca.toml``, 1449 s), on the resistor-fed plate drivers and the resistor tail of the
+reference amplifier. The front end, comparator and clock_gen are simulated from their schematics with
 junction areas and estimated wire loads, and the core (converter and current DAC) from its extracted
 layout. SNDR comes from the real-number model with parameters from block runs at each corner. Each entry
 is the worst figure at the corner, and rows with mismatch run at typical with 10 fixed-seed samples at each
@@ -181,20 +182,20 @@ imbalance.
      - cin = -200, 0, +200 fF, 64 cycles, after trim
      - 0.0094
      - 0.0063
-     - 0.0094
+     - 0.0156
      - at most 0.04
      - schematic, extracted core
    * - SNDR
      - -1 dBFS tone at 23 Hz, 100 Hz band, 65536 cycles
-     - 65.1 dB
-     - 63.3 dB
-     - 63.1 dB
+     - 65.2 dB
+     - 63.8 dB
+     - 63.2 dB
      - at least 56 dB
      - model
    * - Model against transistors
      - density difference on the records above
      - 0.0156
-     - 0
+     - 0.0156
      - 0.0156
      - at most 0.03
      - model and schematic
@@ -207,28 +208,28 @@ imbalance.
      - extracted
    * - Converter THD with mismatch
      - 10 samples
-     - -66.7 dB
+     - -67.2 dB
      -
      -
      - at most -60 dB
      - extracted
    * - Residual offset after trim
      - cimb = +/-400 fF, 10 samples each
-     - 5.96 fF
+     - 6.74 fF
      -
      -
      - at most 10 fF
      - schematic
    * - Offset before trim
      - cimb = +/-400 fF, 10 samples each
-     - -418.9 to 427.1 fF
+     - -414.6 to 427.9 fF
      -
      -
      - reported
      - schematic
    * - Gain change between trim codes
      - codes of +400 and -400 fF, same draw
-     - 0.063%
+     - 0.074%
      -
      -
      - at most 0.5%
@@ -242,30 +243,44 @@ imbalance.
      - schematic, extracted core
    * - Supply current
      - cin = 0
-     - 22.98 uA
-     - 20.55 uA
-     - 26.76 uA
+     - 22.97 uA
+     - 20.46 uA
+     - 26.82 uA
      - at most 34 uA (typical)
      - schematic, extracted core
    * - Integrator excursion
      - largest abs(v(int) - vref), cin = -200, 0, +200 fF
      - 0.265 V
-     - 0.221 V
-     - 0.334 V
+     - 0.224 V
+     - 0.335 V
      - at most 0.384 V
+     - schematic, extracted core
+   * - Lowest front-end node
+     - every front-end net, two clock periods
+     - -0.085 V
+     - -0.066 V
+     - -0.091 V
+     - at least -0.2 V
+     - schematic, extracted core
+   * - Highest front-end node above vdd
+     - every front-end net, two clock periods
+     - 0.000 V
+     - 0.000 V
+     - 0.000 V
+     - at most 0.2 V
      - schematic, extracted core
    * - Bias start-up
      - 10 us supply ramp, every bias within 1%
-     - 10.9 us
      - 10.8 us
+     - 11.0 us
      - 10.8 us
      - at most 200 us
      - schematic, extracted core
    * - Phase margin, charge amplifier
      -
-     - 89.3 deg
-     - 89.8 deg
-     - 89.1 deg
+     - 89.4 deg
+     - 89.9 deg
+     - 89.2 deg
      - at least 60 deg
      - schematic
    * - Phase margin, gain stage
@@ -292,8 +307,8 @@ imbalance.
    * - Phase margin, reference loop
      -
      - 59.3 deg
-     - 61.4 deg
-     - 57.4 deg
+     - 65.3 deg
+     - 54.5 deg
      - at least 45 deg
      - extracted
    * - Comparator decisions
@@ -336,19 +351,19 @@ model at the corner with cimb = +400 fF.
      - Trim step
    * - typical
      - 3
-     - -0.62%
+     - -0.71%
      - 104
      - 9.99 fF
    * - slow
      - 6
-     - +0.27%
+     - +0.69%
      - 97
      - 12.04 fF
    * - fast
      - 1
-     - -0.12%
+     - +0.37%
      - 113
-     - 8.22 fF
+     - 8.23 fF
 
 The trim step is the model's, from the front-end runs. It follows the MIM capacitance of the trim cells
 against the off-chip sensor, which is why it is larger at slow (capacitors high) and smaller at fast.
@@ -448,7 +463,7 @@ signoff/pending, each with its reason.
    * - Run time of the channel bench
      - The counted channel run is about 2.5 times faster than with the earlier simulator settings, with the
        same decisions at typical and fast, where a quarter of the earlier time was the aim. Three attempts
-       are recorded. CI's bench runs take BENCH_CPU CPU-minutes, inside the 240 that CI allows.
+       are recorded. CI's bench runs take 157 CPU-minutes, inside the 240 that CI allows.
    * - Co-simulated trim search
      - ``make cosim`` runs trim_sar in Icarus against the transistor channel. A run on the drivers and
        reference amplifier before the changes of design notes 1.26 and 1.28 reached cycle 320 of 1859 with

@@ -217,9 +217,10 @@ through a high-po resistor, 21 kOhm for com and comp (0.17 us on 8 pF) and 120 k
 drivers (0.16 us on their 1.3 pF worst load). The resistor is much larger than either switch, so the
 falling and the rising plate move with nearly the same time constant and their charges cancel at the sense
 nodes, and vref supplies the same charge as before, spread over a longer time. The edge bench, which
-reads every front-end net over two clock periods, now reads a lowest node of -0.082, -0.064 and -0.091 V at
-typical, slow and fast, on the driver side of the resistors, against -0.634 V on the previous drivers at
-typical. offset_residual reads at most 5.66 fF over its 20 samples, against 5.96 fF before.
+reads every front-end net over two clock periods, read -0.634 V on the previous drivers at typical
+(``signoff sim``, schematic). In the last sign-off run of 2026-12-22 it reads a lowest node of -0.085,
+-0.066 and -0.091 V at typical, slow and fast, on the driver side of the resistors, and offset_residual
+reads at most 6.74 fF over its 20 samples, against 5.96 fF in the run before both changes.
 
 
 1.27 Channel runs too long for CI

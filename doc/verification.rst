@@ -285,7 +285,8 @@ run checks that bit in the waveform equals the decision that trim_sar read at ev
 
 The whole search ends at the 1859th rising clk edge after reset, which at about 13 s of CPU a clock period
 takes 6 to 7 hours, and it was not run to its end. ``make cosim COSIM_CYCLES=320`` ran on 2026-12-22 in
-4560 s (4330 s of CPU, with a CI run beside it) and printed the following.
+4560 s (4330 s of CPU, with a CI run beside it), before the plate drivers gained their series resistors
+and the reference amplifier its resistor tail (design notes 1.26 and 1.28), and printed the following.
 
 .. list-table::
    :header-rows: 1
@@ -302,5 +303,5 @@ takes 6 to 7 hours, and it was not run to its end. ``make cosim COSIM_CYCLES=320
      - stopped with 17 ones in 26 decisions, the same 26 bits as the model's record at code 96
 
 v(bit) matched the decision that trim_sar read at all 320 edges, and all 639 strobe edges fell inside their
-breakpoint windows. The model reaches code 104 on the same case (tests/cases/model_typical.txt); the
+breakpoint windows. The model reaches code 104 on the same case (tests/cases/model_typical.txt, then and now); the
 transistor code at done is not known, and the search stays listed in signoff/pending (cosim_search).

@@ -100,3 +100,10 @@ def test_garbled_waveform_fails(tmp_path):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "edges.txt", 2)
+
+
+def test_missing_environment_fails(monkeypatch):
+    from benches.tools import block_environment
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(BenchError):
+        block_environment()

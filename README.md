@@ -43,8 +43,8 @@ The cells are listed in the table below.
 ## 2. Results
 
 Every figure below comes from one `bash .ci/run` in a fresh clone of this tree on 2026-12-22, which ran
-`signoff run` on signoff/tusca.toml and signoff/tusca_core.toml (1748 s and 17 s, 194 CPU-minutes of bench
-runs). The front end, comparator and clock_gen are simulated from their schematics with junction areas
+`signoff run` on signoff/tusca.toml and signoff/tusca_core.toml (1449 s and 18 s, 157 CPU-minutes of bench
+runs, 1472 s in all). The front end, comparator and clock_gen are simulated from their schematics with junction areas
 and estimated wire loads, and core from its extracted layout (capacitance only). Rows sndr and
 sndr_stretch come from the real-number model, whose parameters the model bench takes from block runs of
 the same netlists at each corner. The logic rows come from Icarus and from the OpenROAD flow on sky130hd.
@@ -56,28 +56,30 @@ typical only, with 10 fixed-seed mismatch samples at each imbalance.
 | Row | Limit | Typical | Slow | Fast | Status |
 |---|---|---|---|---|---|
 | density_typical | at most 0.04 | 0.009375 |  |  | met |
-| density | at most 0.04 | 0.009375 | 0.00625 | 0.009375 | met |
-| converter_thd | at most -60 dB | -80.6 dB | -67.56 dB | -68.86 dB | met |
-| converter_thd_stretch | at most -66 dB | -80.6 dB | -67.56 dB | -68.86 dB | met (stretch) |
-| offset_residual, 10 samples at each imbalance | at most 10 fF | 5.956 fF |  |  | met |
-| offset_untrimmed, 10 samples at each imbalance | reported | -418.9 to 427.1 fF |  |  | reported |
-| noise | at most 0.12 fF rms | 0.09819 fF rms | 0.08996 fF rms | 0.1076 fF rms | met |
-| supply_current (cin = 0) | at most 34 uA | 22.98 uA |  |  | met |
-| sndr (model) | at least 56 dB | 65.11 dB | 63.28 dB | 63.1 dB | met |
-| sndr_stretch (model) | at least 62 dB | 65.11 dB | 63.28 dB | 63.1 dB | met (stretch) |
-| model_agreement | at most 0.03 | 0.01563 | 0 | 0.01563 | met |
-| charge_amp_stability | at least 60 deg | 89.31 deg | 89.84 deg | 89.11 deg | met |
+| density | at most 0.04 | 0.009375 | 0.00625 | 0.015625 | met |
+| converter_thd | at most -60 dB | -80.6 dB | -67.57 dB | -68.86 dB | met |
+| converter_thd_stretch | at most -66 dB | -80.6 dB | -67.57 dB | -68.86 dB | met (stretch) |
+| offset_residual, 10 samples at each imbalance | at most 10 fF | 6.743 fF |  |  | met |
+| offset_untrimmed, 10 samples at each imbalance | reported | -414.6 to 427.9 fF |  |  | reported |
+| noise | at most 0.12 fF rms | 0.09818 fF rms | 0.08994 fF rms | 0.1076 fF rms | met |
+| supply_current (cin = 0) | at most 34 uA | 22.97 uA |  |  | met |
+| sndr (model) | at least 56 dB | 65.19 dB | 63.75 dB | 63.19 dB | met |
+| sndr_stretch (model) | at least 62 dB | 65.19 dB | 63.75 dB | 63.19 dB | met (stretch) |
+| model_agreement | at most 0.03 | 0.01563 | 0.01563 | 0.01563 | met |
+| charge_amp_stability | at least 60 deg | 89.37 deg | 89.88 deg | 89.15 deg | met |
 | gain_stage_stability | at least 60 deg | 88.83 deg | 88.47 deg | 88.99 deg | met |
 | common_mode_stability | at least 45 deg | 75.96 deg | 76.37 deg | 75.29 deg | met |
-| converter_stability | at least 45 deg | 71.41 deg | 71.04 deg | 71.88 deg | met |
-| reference_stability | at least 45 deg | 59.25 deg | 61.42 deg | 57.41 deg | met |
-| startup | at most 200 us | 10.87 us | 10.78 us | 10.82 us | met |
-| int_excursion | at most 0.384 V | 0.2647 V | 0.2209 V | 0.3341 V | met |
-| converter_thd_mismatch, 10 samples | at most -60 dB | -66.7 dB |  |  | met |
-| startup_bias | at most 5 % | 0.146 % | 0.135 % | 0.15 % | met |
-| startup_slow_ramp | at most 200 us | 0 us | 0 us | 0 us | met |
-| startup_bias_slow_ramp | at most 5 % | 0.146 % | 0.134 % | 0.15 % | met |
-| trim_gain_shift, 10 samples at each imbalance | at most 0.5 % | 0.0631 % |  |  | met |
+| converter_stability | at least 45 deg | 71.37 deg | 71.03 deg | 71.87 deg | met |
+| reference_stability | at least 45 deg | 59.33 deg | 65.28 deg | 54.54 deg | met |
+| startup | at most 200 us | 10.82 us | 10.96 us | 10.8 us | met |
+| int_excursion | at most 0.384 V | 0.2654 V | 0.2239 V | 0.335 V | met |
+| converter_thd_mismatch, 10 samples | at most -60 dB | -67.2 dB |  |  | met |
+| startup_bias | at most 5 % | 0.145 % | 0.121 % | 0.164 % | met |
+| startup_slow_ramp | at most 200 us | 0 us | 0.2 us | 0 us | met |
+| startup_bias_slow_ramp | at most 5 % | 0.145 % | 0.121 % | 0.164 % | met |
+| trim_gain_shift, 10 samples at each imbalance | at most 0.5 % | 0.0735 % |  |  | met |
+| front_end_low (project row) | at least -0.2 V | -0.0849 V | -0.0661 V | -0.0908 V | met |
+| front_end_high (project row, above vdd) | at most 0.2 V | 0 V | 0.0001 V | 0.0001 V | met |
 | comparator_decisions | at most 0 | 0 | 0 | 0 | met |
 | logic_bench (Icarus, model parameters of all three corners) | at most 0 | 0 |  |  | met |
 | logic_reset (Icarus) | at most 0 | 0 |  |  | met |
@@ -87,11 +89,16 @@ typical only, with 10 fixed-seed mismatch samples at each imbalance.
 
 The channel bench loads the codes that the model bench reaches at its corner: offset code 104 and gain
 code 3 at typical, 97 and 6 at slow, and 113 and 1 at fast. The counted densities at cin = -200, 0 and
-+200 fF were 0.109, 0.500 and 0.891 at typical, 0.094, 0.500 and 0.906 at slow, and 0.109, 0.500 and
-0.891 at fast, and the model on the same records read 0.094, 0.500 and 0.891 at typical and fast and the
-transistors' densities at slow. The faults model_fault (gain stage feedback capacitors at half area, row
++200 fF were 0.109, 0.500 and 0.891 at typical, 0.094, 0.500 and 0.906 at slow, and 0.109, 0.516 and
+0.891 at fast, and the model on the same records read 0.094, 0.500 and 0.891 at typical and fast and
+0.078, 0.500 and 0.906 at slow. The faults model_fault (gain stage feedback capacitors at half area, row
 sndr), logic_fault (trim_sar threshold at 128 ones, row logic_bench) and startup_leg_stuck were caught;
-startup_leg_gate is a listed miss. In the waveforms of the same run (channel.txt of each counted run), bit follows the sign of v(int) - vref at every strobe of the 64 counted cycles of all nine runs but one, the third counted strobe at typical and cin = 0, where v(int) sat 0.4 mV below vref and the DAC then acted on the 1 as decided, below the 5 mV that decisions are held to. v(int) stays between 0.566 and 1.234 V (fast, -200 and +200 fF). The model's spectrum, the density curves and the converter's harmonics
+startup_leg_gate is a listed miss. In the waveforms of the same run (channel.txt of each counted run), bit
+follows the sign of v(int) - vref at every strobe of the 64 counted cycles of all nine runs but three, at
+typical and cin = 0 and at fast and cin = 0 and +200 fF, where v(int) sat 0.4, 0.10 and 0.06 mV below vref,
+far below the 5 mV that decisions are held to, so the comparator's own offset decided each tie. The one
+at fast and cin = 0 is the extra 1 of its 33 in 64. v(int) stays between 0.565 and 1.225 V (fast, -200 and
++200 fF). The model's spectrum, the density curves and the converter's harmonics
 are in doc/datasheet.rst, drawn by `make plots` from this run.
 
 The drawn core (doc/core_layout.png) is 244.3 um by 404.35 um. It is DRC clean in KLayout's deck and
