@@ -44,7 +44,9 @@ The cells are listed in the table below.
 
 Every figure below comes from one `bash .ci/run` in a fresh clone of this tree on 2026-12-22, which ran
 `signoff run` on signoff/tusca.toml and signoff/tusca_core.toml (1449 s and 18 s, 157 CPU-minutes of bench
-runs, 1472 s in all). The front end, comparator and clock_gen are simulated from their schematics with junction areas
+runs, 1472 s in all). A second run on the next commit, which changed the documents, the committed model
+parameter sets of the logic bench and a helper shared by two benches, gave the same figures in 1746 s (195
+CPU-minutes, with a co-simulation running beside it). The front end, comparator and clock_gen are simulated from their schematics with junction areas
 and estimated wire loads, and core from its extracted layout (capacitance only). Rows sndr and
 sndr_stretch come from the real-number model, whose parameters the model bench takes from block runs of
 the same netlists at each corner. The logic rows come from Icarus and from the OpenROAD flow on sky130hd.
