@@ -34,15 +34,15 @@ The table below lists the faults of the first review.
      - serious
      - A bit is kept at 126 or more ones of 256, which rounds to the nearest code. The integrator is reset at
        each step and the counter has 9 bits.
-     - Offset bench (the search keeps a bit at a density of 126/256 or more). Logic bench: not built yet,
-       listed in signoff/pending.
+     - Offset bench (the search keeps a bit at a density of 126/256 or more). Row logic_bench (trim_sar on
+       the model) and fault logic_fault (a bit kept at 128 ones).
    * - 2
      - The density budget summed to 0.045 with no line for the model, and a count of 9 of 64 at -200 fF
        already fails.
      - serious
      - The integrator reset is released at the first counted cycle, and the model's offset and gain have their
        own lines. The total is 0.039.
-     - Rows density_typical and density (channel bench). Row model_agreement: not built yet.
+     - Rows density_typical, density and model_agreement (channel bench).
    * - 3
      - A regular pfet_01v8 input needs 1.19 V of Vsg at ss -40 C, which leaves 20 mV for the converter's
        current source at 1.62 V.
@@ -113,8 +113,8 @@ The table below lists the faults of the first review.
    * - 14
      - The 0.03 of model_agreement is under two counts of 64.
      - minor
-     - The model and the transistors are to count from the same integrator reset.
-     - Row model_agreement: not built yet.
+     - The model and the transistors count from the same integrator reset.
+     - Row model_agreement (the model runs on the channel bench's own record).
    * - 15
      - The offset rows were planned at every corner.
      - minor
@@ -152,7 +152,7 @@ The cases below came from a second reading of the plan and the specification.
      - conv and rz are one window inside phi1, so the converter and the DAC integrate for the same time. The
        DAC applies the decision latched at the start of the previous phi2, and the first DAC pulse after an
        integrator reset is skipped.
-     - Channel bench. A duty-cycle run at 45% and 55% is not built yet (listed in signoff/pending).
+     - Channel bench, and the duty-cycle runs at 45% and 55% of ``make duty`` (datasheet section 7).
    * - 2
      - The start-up row passes when the reference never starts, because leakage-level currents are settled
        too.
@@ -165,13 +165,14 @@ The cases below came from a second reading of the plan and the specification.
        layout.
      - serious
      - The drawn core gets a configuration of kind analog with row converter_thd on its extracted netlist.
-     - Not built yet (listed in signoff/pending).
+     - signoff/tusca_core.toml (DRC, LVS, extraction, row converter_thd on the extracted core).
    * - 4
      - The trim search can start before the bias is up, and has no way to reset the integrator.
      - serious
      - The channel has an input clear that resets the integrator and leaves the amplifiers running. trim_sar
-       is to hold it for at least 32 cycles after reset before its first count.
-     - trim_sar and its logic bench are not built yet (listed in signoff/pending).
+       holds it for 32 cycles after reset before its first count.
+     - Rows logic_bench and logic_reset, and the co-simulated search of the verification document,
+       section 5.
 
 4. Findings on the first transistor-level channel
 =================================================
