@@ -10,7 +10,7 @@ Tusca verification
 
 Each block's shortest bench was run once at the four crossings that the specification's ranges allow,
 outside CI, by ``make crossings`` (benches/crossings.sh), which runs ``signoff sim
-benches/crossings.toml comparator converter stability startup noise --samples 0`` on the corners that
+benches/crossings.toml comparator converter stability startup noise edges --samples 0`` on the corners that
 benches/crossings.toml adds to the sign-off configuration. The front end, comparator and clock_gen are
 schematics and the core is extracted from its layout. Mismatch was not simulated. The run of
 2026-12-22 on the resistor-fed plate drivers and the resistor tail of the reference amplifier (design notes
@@ -124,8 +124,23 @@ The figures of each row are listed in the table below, with the limit of the row
      - 54.4 deg
      - 60.9 deg
      - 59.4 deg
+   * - front_end_low
+     - -0.2 V
+     - -0.104 V
+     - -0.054 V
+     - -0.054 V
+     - -0.106 V
+   * - front_end_high (above vdd)
+     - 0.2 V
+     - 0.000 V
+     - 0.000 V
+     - 0.000 V
+     - 0.000 V
 
-Every row has a figure at every crossing. The converter's stretch row (-66 dB) is missed at
+Every row has a figure at every crossing. The edge bench was added to ``make crossings`` after that run
+and was run alone at the four crossings (``signoff sim benches/crossings.toml edges``). Its lowest node
+is com_drive, the driver side of the com resistor, at the two 1.98 V crossings (-0.104 and -0.106 V), and
+a trim driver node at the two 1.62 V crossings. The converter's stretch row (-66 dB) is missed at
 slow_passives_low with -64.3 dB, where the transconductance is highest. The comparator's decision delay
 stayed between 1.03 and 2.73 ns and its kickback on vref under 2.5 mV.
 
