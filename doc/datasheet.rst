@@ -465,9 +465,10 @@ signoff/pending, each with its reason.
        same decisions at typical and fast, where a quarter of the earlier time was the aim. Three attempts
        are recorded. CI's bench runs take 157 CPU-minutes, inside the 240 that CI allows.
    * - Co-simulated trim search
-     - ``make cosim`` runs trim_sar in Icarus against the transistor channel. A run on the drivers and
-       reference amplifier before the changes of design notes 1.26 and 1.28 reached cycle 320 of 1859 with
-       the model's bits. The whole search takes 6 to 7 hours and has not been run to its end.
+     - ``make cosim`` runs trim_sar in Icarus against the transistor channel. A run of 600 cycles of the
+       1859 kept bits 6 and 5 with 256 and 166 ones, where the model counts 256 and 167, and its first 45
+       decisions of the bit 4 trial are the model's. The whole search takes 6 to 7 hours and has not been run
+       to its end.
    * - Start-up fault with the pull-up gate on vdd
      - Listed miss: supply coupling through the drawn wiring starts the reference, so row startup_bias does
        not catch it on the extracted core.

@@ -299,9 +299,10 @@ extracted core). The simulator settings and breakpoints are those of the channel
 run checks that bit in the waveform equals the decision that trim_sar read at every edge.
 
 The whole search ends at the 1859th rising clk edge after reset, which at about 13 s of CPU a clock period
-takes 6 to 7 hours, and it was not run to its end. ``make cosim COSIM_CYCLES=320`` ran on 2026-12-22 in
-4560 s (4330 s of CPU, with a CI run beside it), before the plate drivers gained their series resistors
-and the reference amplifier its resistor tail (design notes 1.26 and 1.28), and printed the following.
+takes 6 to 7 hours, and it was not run to its end. ``make cosim COSIM_CYCLES=600`` ran on 2026-12-22, on
+the resistor-fed plate drivers and the resistor tail of the reference amplifier (design notes 1.26 and
+1.28), in 7991 s (7561 s of CPU, 12.6 s a clock period, with a CI run beside it for its first half hour),
+and printed the following.
 
 .. list-table::
    :header-rows: 1
@@ -311,12 +312,26 @@ and the reference amplifier its resistor tail (design notes 1.26 and 1.28), and 
    * - 32
      - clear falls, trial of code bit 6 at code 64
    * - 289
-     - 256 ones in 256 decisions, bit 6 kept, code 96 (the 400 fF imbalance overloads the loop at code 64)
+     - 256 ones in 256 decisions, bit 6 kept, code 96 (the 400 fF imbalance overloads the loop at code 64,
+       where v(int) reaches 1.748 V)
    * - 293
      - clear falls, trial of code bit 5 at code 96
-   * - 320
-     - stopped with 17 ones in 26 decisions, the same 26 bits as the model's record at code 96
+   * - 550
+     - 166 ones in 256 decisions, bit 5 kept, code 112
+   * - 554
+     - clear falls, trial of code bit 4 at code 112
+   * - 600
+     - stopped with 15 ones in 45 decisions
 
-v(bit) matched the decision that trim_sar read at all 320 edges, and all 639 strobe edges fell inside their
-breakpoint windows. The model reaches code 104 on the same case (tests/cases/model_typical.txt, then and now); the
-transistor code at done is not known, and the search stays listed in signoff/pending (cosim_search).
+The model's records at the same codes (tests/cases/model_typical.txt, from the first decision after the
+integrator's release) hold 167 ones in 256 at code 96 and 86 in 256 at code 112, so the model keeps bit 5
+and drops bit 4. The transistors kept bit 5 and stood at 15 of 45 in the trial of bit 4, which would
+need 111 of the remaining 211 decisions to keep it. The first 32 decisions at code 96 and all 45 at code 112
+are the same bits as the model's. After the first 32 at code 96 the two patterns of 0s and 1s drift apart
+by a decision here and there, while the counts of each block of 32 stay within one of each other's.
+v(bit) matched the decision that trim_sar read at all 600 edges, and all 1199 strobe edges fell inside
+their breakpoint windows. The model reaches code 104 on the same case. The transistor code at done is
+not known, and the search stays listed in signoff/pending (cosim_search).
+
+An earlier run of 320 cycles, on the drivers and reference amplifier before those changes, kept bit 6 in
+the same way and matched the model's first 26 decisions at code 96.

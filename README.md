@@ -110,7 +110,7 @@ and -68.9 dB at typical, slow and fast, against -80.7, -67.6 and -68.9 dB on the
 What is not done stands in signoff/pending with its reason: the planted fault that the extracted core no
 longer shows, the run-time repair of the channel bench (about 2.5 times faster, where a quarter of the
 earlier time was the aim, with three attempts recorded), and the co-simulated trim search, which takes 6 to
-7 hours and has been run to cycle 320 of 1859. Runs made outside CI (crossings, clock duty cycle, simulator settings, the
+7 hours and has been run to cycle 600 of 1859, where it had kept bits 6 and 5 as the model does. Runs made outside CI (crossings, clock duty cycle, simulator settings, the
 co-simulated search) are in doc/verification.rst.
 
 ## 3. Use
