@@ -266,10 +266,11 @@ reaches 1 at DC at that crossing.
 The tail transistor is replaced by a 600 kOhm high-po resistor (four units of 150 kOhm in series) from the
 pair's sources to ground. The tail current is then the vref input's source voltage over the resistor, about
 0.30 V / 600 kOhm = 0.50 uA at typical and 0.38 to 0.63 uA over the corners and crossings, against 0.42 to
-0.61 uA before, and no current that the loop sets feeds back into it. A diode fed from vdd was not used,
+0.61 uA before (operating points of the schematic core at the three corners and four crossings), and no
+current that the loop sets feeds back into it. A diode fed from vdd was not used,
 because at 0.25 uA it needs about 4.7 MOhm of high-po resistor and its current follows vdd. At the same
-crossing the stability bench now reads 57.6 dB at -0.1 deg at 1 Hz, unity at 498 kHz and 54.4 deg of margin,
-and rtop sits within 0.2 mV of vref at every corner. The start-up leg is still needed: with its pull-up
+crossing the stability bench (``make crossings`` of 2026-12-22, extracted core) now reads 57.6 dB at -0.1 deg at 1 Hz, unity at 498 kHz and 54.4 deg of margin,
+and rtop sits within 0.2 mV of vref at every corner in the same operating points. The start-up leg is still needed: with its pull-up
 gate on vdd the schematic core stays at 0.0001 uA, because the vcp cascode line has its own zero-current
 state. The core grew by 4% to 244.3 um by 404.35 um, mostly for the new resistor row.
 
