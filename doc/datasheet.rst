@@ -383,11 +383,12 @@ The table below gives the project rows that hold these margins, from the same si
      - at most 1% (not met)
      - schematic, extracted core
 
-The gain codes that the model bench reaches are 3, 7 and 0 at typical, slow and fast, with slope errors of
--1.51%, +1.55% and +0.30% at 27 C. The slow and fast corners use the ends of the code's range, because Cf
-is a MIM capacitor and the sensor is not, so the capacitor corner shows in the gain. With 5 pF or 15 pF
-added from each sense node to ground the code moves by at most one (typical 3 and 4, slow 7 and 7). These
-runs are in the verification document, section 6.
+In the same run the model bench reached gain codes 3, 7 and 0 at typical, slow and fast. On the same
+circuits these codes leave slope errors of -1.51%, +1.55% and +0.30% at 27 C (model bench runs of commit
+c8c2df7, verification document, section 6). The slow and fast corners use the ends of the code's range,
+because Cf is a MIM capacitor and the sensor is not, so the capacitor corner shows in the gain. With 5 pF
+or 15 pF added from each sense node to ground the code moves by at most one (typical 3 and 4, slow 7 and
+7). These runs are in the verification document, section 6.
 
 
 6. Trim procedure and timing
@@ -406,10 +407,14 @@ The gain code is not searched on chip. A Python procedure (model/trim.py) comput
 densities at cin = -200 and +200 fF at 27 C and 1.8 V on each process corner, and the code is then held over
 temperature and supply.
 
-The codes that the model bench reached at each corner are below (model, parameters from block runs of
-the schematic front end and the extracted core at the corner, sign-off run of section 5). The gain code
-comes from the model at 27 C and 1.8 V on the corner's process, and the offset code from trim_sar on the
-model at the corner with cimb = +400 fF.
+The gain and offset codes below are those that the model bench reached at each corner in the sign-off run
+of section 5, and that the run's channel bench loaded (model, parameters from block runs of the schematic
+front end and the extracted core). The slope errors and trim steps come from the model bench runs of commit
+c8c2df7 (``signoff sim signoff/tusca.toml model --corner NAME``, 2026-12-23), whose circuits and benches are
+those of the sign-off run and which reached the same codes: the slope errors are in the verification
+document, section 6, and the trim steps are the trim_step of the parameter sets copied from those runs into
+tests/cases. The gain code comes from the model at 27 C and 1.8 V on the corner's process, and the offset
+code from trim_sar on the model at the corner with cimb = +400 fF.
 
 .. list-table::
    :header-rows: 1
@@ -421,22 +426,23 @@ model at the corner with cimb = +400 fF.
      - Trim step
    * - typical
      - 3
-     - -0.71%
-     - 104
-     - 9.99 fF
+     - -1.51%
+     - 103
+     - 9.98 fF
    * - slow
-     - 6
-     - +0.69%
-     - 97
-     - 12.04 fF
+     - 7
+     - +1.55%
+     - 95
+     - 12.52 fF
    * - fast
-     - 1
-     - +0.37%
-     - 113
-     - 8.23 fF
+     - 0
+     - +0.30%
+     - 114
+     - 7.83 fF
 
-The trim step is the model's, from the front-end runs. It follows the MIM capacitance of the trim cells
-against the off-chip sensor, which is why it is larger at slow (capacitors high) and smaller at fast.
+The trim step is the model's, from the front-end runs at the corner's temperature and supply. It follows
+the MIM capacitance of the trim cells against the off-chip sensor, which is why it is larger at slow
+(capacitors high) and smaller at fast.
 
 7. Clock duty-cycle sensitivity
 ===============================

@@ -376,3 +376,8 @@ one temperature) are not repaired yet and are not in the table.
      - serious
      - None yet. Row density holds with 1.55% left at slow (design note 1.32).
      - Gain codes of the model bench at each corner, in the verification document.
+   * - 35
+     - The datasheet's trim-code table cited the sign-off run but held an earlier run's codes.
+     - minor
+     - Codes taken from the sign-off run; other runs named.
+     - No check compares documents with run records.
